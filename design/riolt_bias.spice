@@ -1,0 +1,135 @@
+* ==============================================================================
+* riolt_bias.spice -- PTAT reference with stage bias replicas
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Mirror leg
+* ------------------------------------------------------------------------------
+* One sg13_lv PMOS at 1 um of width per uA, so every leg runs at the density of
+* the reference pair. i is the leg current in uA at 27 C, typical. L = 1 um
+* keeps a leg within 6 % of its ratio down to 0.2 V across it.
+.subckt riolt_bias_leg D G S B i=10
+.param w_leg   = {i * 1u}
+.param fingers = {max(1, nint(i / 10))}
+.param w_fin   = {w_leg / fingers}
+xm  D  G  S  B  sg13_lv_pmos  w={w_leg}  l=1u  ng={fingers}
++   as={w_fin * 0.34u * (fingers / 2 + 1)}   ad={w_fin * 0.34u * (fingers + 1) / 2}
++   ps={2 * (w_fin + 0.34u) * (fingers / 2 + 1)}   pd={2 * (w_fin + 0.34u) * (fingers + 1) / 2}
+.ends riolt_bias_leg
+
+* ------------------------------------------------------------------------------
+* Replica emitter resistor
+* ------------------------------------------------------------------------------
+* rppd of r ohms at typical, the two end contacts taken out of the length
+.subckt riolt_bias_res A B BN r=100 w=1u
+xr  A  B  BN  rppd  w={w}  l={(r - 70e-6 / w) * (w + 6n) / 260}
+.ends riolt_bias_res
+
+* ------------------------------------------------------------------------------
+* Bias block
+* ------------------------------------------------------------------------------
+* The PMOS diode connection (GATE to DRAIN) is made in riolt_bias below, so the
+* loop testbench can open it on this same netlist.
+.subckt riolt_bias_core VDD VSS EN VBPP VBINJ VBOSC VBBUF GATE DRAIN
+
+* ---- delta-Vbe core ----------------------------------------------------------
+* Q1 is a diode under a mirror output and the PMOS diode sits on the Q2
+* collector, because a Vsg stacked on a Vbe does not fit in 1.14 V at -40 C.
+* At slow, -40 C the PMOS need 0.54 V, which leaves Q2 0.56 V of Vce.
+xm1     QB     GATE  VDD  VDD  riolt_bias_leg  i=50
+xm2     DRAIN  GATE  VDD  VDD  riolt_bias_leg  i=50
+xq1     QB     QB    VSS  VSS  npn13G2
+
+* eight units for VT ln 8
+xq2a    DRAIN  QB    EQ2  VSS  npn13G2
+xq2b    DRAIN  QB    EQ2  VSS  npn13G2
+xq2c    DRAIN  QB    EQ2  VSS  npn13G2
+xq2d    DRAIN  QB    EQ2  VSS  npn13G2
+xq2e    DRAIN  QB    EQ2  VSS  npn13G2
+xq2f    DRAIN  QB    EQ2  VSS  npn13G2
+xq2g    DRAIN  QB    EQ2  VSS  npn13G2
+xq2h    DRAIN  QB    EQ2  VSS  npn13G2
+
+* 54.7 mV over 1.10 kohm, 50 uA at 27 C
+xrdelta EQ2    VSS   VSS       rppd      w=1u   l=4u
+
+* 1 pF each. QB is held against the M1 drain junction on a fast supply edge,
+* which otherwise moves the reference by over 40 %.
+xcgate  GATE   VDD             cap_cmim  w=26u  l=26u
+xcqb    QB     VSS             cap_cmim  w=26u  l=26u
+
+* ---- start-up ----------------------------------------------------------------
+* The sense leg mirrors 16 % of the reference against a sink of about 3 uA.
+* Below about a third of the nominal current SENSE falls, xkick drives QB and
+* xkgate pulls the gate line down. Both must be strong, because the mirror
+* gates hold about 12 pF and the oscillator has to see its bias within a few
+* nanoseconds of a 10 ns supply ramp.
+xleg    SENSE  GATE  VDD  VDD  riolt_bias_leg  i=8
+xsink   SENSE  VDD   VSS  VSS  sg13_lv_nmos  w=0.15u  l=6.7u   ng=1
++       as=0.051p  ad=0.051p  ps=0.98u  pd=0.98u
+xkick   QB     SENSE VDD  VDD  sg13_lv_pmos  w=2u     l=0.13u  ng=1
++       as=0.68p   ad=0.68p   ps=4.68u  pd=4.68u
+xkinvp  KICK   SENSE VDD  VDD  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1
++       as=0.17p   ad=0.17p   ps=1.68u  pd=1.68u
+xkinvn  KICK   SENSE VSS  VSS  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
+xkgate  GATE   KICK  VSS  VSS  sg13_lv_nmos  w=1u     l=0.13u  ng=1
++       as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u
+
+* About 1 uA is drained from QB, so leakage and ramp displacement currents
+* cannot start the loop and the zero-current state holds until xkick acts.
+xbleed  QB     VDD   VSS  VSS  sg13_lv_nmos  w=0.15u  l=20u  ng=1
++       as=0.051p  ad=0.051p  ps=0.98u  pd=0.98u
+
+* ---- bias replicas -----------------------------------------------------------
+* oscillator, 4 units sharing 150 ohm
+xmosc   VBOSC  GATE  VDD   VDD  riolt_bias_leg  i=200
+xqosc   VBOSC  VBOSC EOSC  VSS  npn13G2
+xreosc  EOSC   VSS   VSS        riolt_bias_res  r=600  w=2u
+
+* buffer, 2 units a side sharing 20 ohm, class AB at rest
+xmbuf   VBBUF  GATE  VDD   VDD  riolt_bias_leg  i=800
+xqbuf   VBBUF  VBBUF EBUF  VSS  npn13G2
+xrebuf  EBUF   VSS   VSS        riolt_bias_res  r=40   w=10u
+
+* injection pair, emitters to ground through L_S
+xminj   VBINJ  GATE  VDD   VDD  riolt_bias_leg  i=10
+xqinj   VBINJ  VBINJ VSS   VSS  npn13G2
+
+* push-push pair, class C, 2 units a side sharing 30 ohm
+xmpp    PPLEG  GATE  VDD   VDD  riolt_bias_leg  i=4
+xswpp   VBPP   ENB   PPLEG VDD  sg13_lv_pmos  w=1u  l=0.13u  ng=1
++       as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xqpp    VBPP   VBPP  EPP   VSS  npn13G2
+xrepp   EPP    VSS   VSS        riolt_bias_res  r=60   w=3.33u
+
+* ---- enable ------------------------------------------------------------------
+xinvp   ENB    EN    VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1
++       as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xinvn   ENB    EN    VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
++       as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xoffpp  VBPP   ENB   VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1
++       as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+
+* ---- output bypass -----------------------------------------------------------
+* 1 pF each, for RF that returns through the stages' base rppd
+xcosc   VBOSC  VSS   cap_cmim  w=26u  l=26u
+xcbuf   VBBUF  VSS   cap_cmim  w=26u  l=26u
+xcinj   VBINJ  VSS   cap_cmim  w=26u  l=26u
+xcpp    VBPP   VSS   cap_cmim  w=26u  l=26u
+
+* ---- wire loads --------------------------------------------------------------
+xwosc   VBOSC  VSS   cparasitic  c=20f
+xwbuf   VBBUF  VSS   cparasitic  c=20f
+xwinj   VBINJ  VSS   cparasitic  c=20f
+xwpp    VBPP   VSS   cparasitic  c=20f
+xwgate  GATE   VSS   cparasitic  c=10f
+
+.ends riolt_bias_core
+
+* ------------------------------------------------------------------------------
+* Block
+* ------------------------------------------------------------------------------
+.subckt riolt_bias VDD VSS EN VBPP VBINJ VBOSC VBBUF
+xcore   VDD  VSS  EN  VBPP  VBINJ  VBOSC  VBBUF  GATE  GATE  riolt_bias_core
+.ends riolt_bias

@@ -1,0 +1,70 @@
+* ==============================================================================
+* riolt_buffer.spice -- 24 GHz common-emitter output buffer
+* ==============================================================================
+
+.subckt riolt_buffer TP TN CP CN FB OUTP OUTN VBBUF VDD VSS
+
+* ------------------------------------------------------------------------------
+* Base coupling and bias
+* ------------------------------------------------------------------------------
+* 120 fF puts about 0.85 of the tank swing on the base
+XCCP   TP    BP    cap_cmim  w=8.89u   l=8.89u
+XCCN   TN    BN    cap_cmim  w=8.89u   l=8.89u
+
+XRBP   VBBUF BP    VSS  rppd      w=1u      l=3.61u
+XRBN   VBBUF BN    VSS  rppd      w=1u      l=3.61u
+
+* ------------------------------------------------------------------------------
+* Pair
+* ------------------------------------------------------------------------------
+XQ7A   CP    BP    EMP  VSS  npn13G2
+XQ7B   CP    BP    EMP  VSS  npn13G2
+XQ8A   CN    BN    EMN  VSS  npn13G2
+XQ8B   CN    BN    EMN  VSS  npn13G2
+
+* ------------------------------------------------------------------------------
+* Emitter resistors
+* ------------------------------------------------------------------------------
+* Class AB. The bias node limit allows about 0.8 mA a unit at rest, and the
+* tank drive rectifies that up to about 1.25 mA a unit. R_E (20 ohm a side)
+* sets how far the drive lifts the current, and its bypass keeps the gain.
+XREP   EMP   VSS   VSS  rppd      w=10u     l=0.5u
+XREN   EMN   VSS   VSS  rppd      w=10u     l=0.5u
+XCEP   EMP   VSS   cap_cmim  w=51.59u  l=51.59u
+XCEN   EMN   VSS   cap_cmim  w=51.59u  l=51.59u
+
+* ------------------------------------------------------------------------------
+* Feed
+* ------------------------------------------------------------------------------
+* 30 ohm. The drop grows with the driven current, which holds the collector
+* peak down at the fast corner.
+XRFB   VDD   FB    VSS  rppd      w=8u      l=0.66u
+XCFB   FB    VSS   cap_cmim  w=81.6u   l=81.6u
+
+* ------------------------------------------------------------------------------
+* Collector shunt
+* ------------------------------------------------------------------------------
+* 50 fF shunts the second harmonic of the class AB pulses, which otherwise
+* rides on the collector and raises the Vce peak and the base-collector
+* forward bias at the trough.
+XCKP   CP    VSS   cap_cmim  w=5.72u   l=5.72u
+XCKN   CN    VSS   cap_cmim  w=5.72u   l=5.72u
+
+* ------------------------------------------------------------------------------
+* Output coupling
+* ------------------------------------------------------------------------------
+* Series arm of the L-match, 88 fF, with L_M to ground at the pin
+XCSP   CP    OUTP  cap_cmim  w=7.61u   l=7.61u
+XCSN   CN    OUTN  cap_cmim  w=7.61u   l=7.61u
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+XWCP   CP    VSS   cparasitic  c=3f
+XWCN   CN    VSS   cparasitic  c=3f
+XWBP   BP    VSS   cparasitic  c=2f
+XWBN   BN    VSS   cparasitic  c=2f
+XWOP   OUTP  VSS   cparasitic  c=3f
+XWON   OUTN  VSS   cparasitic  c=3f
+
+.ends riolt_buffer

@@ -1,0 +1,46 @@
+* ==============================================================================
+* riolt_inject.spice -- input termination and injection pair
+* ==============================================================================
+.subckt riolt_inject INP INN TP TN B VBINJ VSS
+
+* ------------------------------------------------------------------------------
+* Input termination
+* ------------------------------------------------------------------------------
+xrtp    INP   CT    VSS       rppd     w=4u     l=0.5u   $ 50 ohm
+xrtn    INN   CT    VSS       rppd     w=4u     l=0.5u
+xct     CT    VSS   cap_cmim  w=25.8u  l=25.8u    $ 1 pF centre tap
+
+* ------------------------------------------------------------------------------
+* Input coupling and base bias
+* ------------------------------------------------------------------------------
+* 25 fF against the base load passes a fraction of the drive. The pair's own
+* third harmonic falls faster with drive than the share mixed from node B, so
+* a light drive both holds the locked tank swing near 0.25 V and widens the
+* gap that enhancement makes. 300 fF gave a lock ratio of 0.78.
+xcin1   INP   B1    cap_cmim  w=4u     l=4u       $ 25 fF
+xcin2   INN   B2    cap_cmim  w=4u     l=4u
+xrb1    VBINJ B1    VSS       rppd     w=0.5u   l=9.5u   $ 5 kohm, small Ib drop
+xrb2    VBINJ B2    VSS       rppd     w=0.5u   l=9.5u
+
+* ------------------------------------------------------------------------------
+* Q3 / Q4 on the tank, emitters joined at node B
+* ------------------------------------------------------------------------------
+xq3a    TP    B1    B     VSS  npn13G2
+xq3b    TP    B1    B     VSS  npn13G2
+xq4a    TN    B2    B     VSS  npn13G2
+xq4b    TN    B2    B     VSS  npn13G2
+
+* ------------------------------------------------------------------------------
+* Node B tuning
+* ------------------------------------------------------------------------------
+xcb     B     VSS   cap_cmim  w=6.92u  l=6.92u    $ C_B 73 fF, tunes the network to 16 GHz
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+xwb     B     VSS   cparasitic  c=5f
+xwb1    B1    VSS   cparasitic  c=3f
+xwb2    B2    VSS   cparasitic  c=3f
+xwct    CT    VSS   cparasitic  c=2f
+
+.ends riolt_inject

@@ -1,0 +1,58 @@
+* ==============================================================================
+* riolt_osc.spice -- 24 GHz cross-coupled oscillator core
+* ==============================================================================
+
+.subckt riolt_osc TP TN TF VBOSC VDD VSS
+
+* ------------------------------------------------------------------------------
+* Cross-coupled pair
+* ------------------------------------------------------------------------------
+* Base coupling, 80 fF, about 0.9 of the tank swing at the base
+XCCP   TN    BP    cap_cmim  w=7.25u   l=7.25u
+XCCN   TP    BN    cap_cmim  w=7.25u   l=7.25u
+
+* Base bias, 1 kohm. Kept low so that the base RC stays below the envelope
+* time constant, because 5 kohm let the amplitude squeg at the fast corner.
+XRBP   VBOSC BP    VSS  rppd      w=1u      l=3.61u
+XRBN   VBOSC BN    VSS  rppd      w=1u      l=3.61u
+
+XQ5A   TP    BP    EO   VSS  npn13G2
+XQ5B   TP    BP    EO   VSS  npn13G2
+XQ6A   TN    BN    EO   VSS  npn13G2
+XQ6B   TN    BN    EO   VSS  npn13G2
+
+* ------------------------------------------------------------------------------
+* Emitter resistor
+* ------------------------------------------------------------------------------
+* With a fixed base bias the rectified current of a class C pair rises with
+* amplitude, so grounded emitters run up to saturation. R_E (150 ohm, about
+* 0.1 V at rest) holds the average current and so the amplitude. EO carries
+* no bypass: the pair's differential signal sees it as a virtual ground, and a
+* 2 pF bypass made the envelope squeg at the fast corner.
+XRE    EO    VSS   VSS  rppd      w=2u      l=0.89u
+
+* ------------------------------------------------------------------------------
+* Fixed tank capacitance
+* ------------------------------------------------------------------------------
+XCTP   TP    VSS   cap_cmim  w=5.83u   l=5.83u
+XCTN   TN    VSS   cap_cmim  w=5.83u   l=5.83u
+
+* ------------------------------------------------------------------------------
+* Tank feed
+* ------------------------------------------------------------------------------
+* 100 ohm drops about 0.17 V with the injection pair's current added when
+* locked, which keeps Q3/Q4 under 1.5 V at 1.26 V and the oscillator out of
+* saturation at 1.14 V and -40 C.
+XRTF   VDD   TF    VSS  rppd      w=4u      l=1.27u
+XCTF   TF    VSS   cap_cmim  w=57.68u  l=57.68u
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+XWTP   TP    VSS   cparasitic  c=3f
+XWTN   TN    VSS   cparasitic  c=3f
+XWBP   BP    VSS   cparasitic  c=2f
+XWBN   BN    VSS   cparasitic  c=2f
+XWEO   EO    VSS   cparasitic  c=3f
+
+.ends riolt_osc
