@@ -1,0 +1,176 @@
+# ==============================================================================
+# benches.py -- band, lock range and stress command benches
+# ==============================================================================
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from . import command, measure, raw, tones
+from .command import Run
+
+CODES = {"00": (0, 0), "01": (0, 1), "10": (1, 0), "11": (1, 1)}
+NOMINAL_CODE = "01"
+BAND_GHZ = [23.7, 23.8, 23.9, 24.0, 24.1, 24.2, 24.3]
+TARGET_GHZ = 24.0
+
+FREE_STOP = 10e-9
+FREE_FROM = 6e-9
+LOCK_ON = 3e-9
+LOCK_STOP = 19e-9
+STRESS_ON = 4e-9
+STRESS_STOP = 16e-9
+LEAST_SWING = 0.02
+
+BRACKET = 0.20
+STEPS = 7
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def note(text):
+    print(f"note: {text}", flush=True)
+
+
+def params(code, f_in=8e9, amp=0.447, en=1, en0=None, t_on=LOCK_ON, t_en=1e-9):
+    trim1, trim0 = CODES[code]
+    return {"f_in": f"{f_in:.9g}", "t_on": f"{t_on:.6g}", "amp": amp, "en0": en if en0 is None else en0,
+            "en": en, "t_en": f"{t_en:.6g}", "trim1": trim1, "trim0": trim0}
+
+
+# ------------------------------------------------------------------------------
+# Free-running frequency of each code
+# ------------------------------------------------------------------------------
+def free_running(setting, codes, prefix):
+    runs = [Run(f"{prefix}_free_{code}", params(code, amp=0, en=1), FREE_STOP, measure.OUTPUTS)
+            for code in codes]
+    found = {}
+    for code, path in zip(codes, command.simulate_all(setting, runs)):
+        frequency, swing = measure.free_running(path, FREE_FROM)
+        if swing < LEAST_SWING:
+            raise tones.MeasureError(f"code {code} swings {swing * 1e3:.1f} mV per side, so it does not oscillate")
+        found[code] = frequency
+        note(f"code {code} free-runs at {frequency / 1e9:.3f} GHz, {swing * 1e3:.0f} mV per side")
+    return found
+
+
+def nearest_codes(frequencies):
+    return sorted(frequencies, key=lambda code: abs(frequencies[code] - TARGET_GHZ * 1e9))
+
+
+# ------------------------------------------------------------------------------
+# Band: one code over 23.7 to 24.3 GHz
+# ------------------------------------------------------------------------------
+def band(setting):
+    frequencies = free_running(setting, list(CODES), "band")
+    tried = {}
+    for code in nearest_codes(frequencies)[:2]:
+        runs = [Run(f"band_{code}_{ghz:.1f}".replace(".", "p"), params(code, f_in=ghz * 1e9 / 3),
+                    LOCK_STOP, measure.OUTPUTS + [measure.SUPPLY]) for ghz in BAND_GHZ]
+        results = [measure.output(path, ghz * 1e9 / 3, LOCK_ON, setting.vdd)
+                   for ghz, path in zip(BAND_GHZ, command.simulate_all(setting, runs))]
+        for ghz, result in zip(BAND_GHZ, results):
+            note(f"code {code} at {ghz:.1f} GHz: {'locked' if result.lock.locked else 'unlocked'}, "
+                 f"phase {result.lock.phase_pp_deg:.1f} deg p-p, 3f share {result.lock.power_share:.2f}, "
+                 f"{result.amplitude * 1e3:.0f} mV, rejection {result.hrr1_db:.1f} dB")
+        tried[code] = results
+        if all(result.lock.locked for result in results):
+            break
+
+    code = min(tried, key=lambda key: sum(not result.lock.locked for result in tried[key]))
+    results = tried[code]
+    offset = abs(frequencies[code] / 1e9 - TARGET_GHZ) / TARGET_GHZ * 100
+    figure("code", int(code, 2))
+    figure("f0_ghz", frequencies[code] / 1e9)
+    figure("f0_offset_pct", offset)
+    figure("unlocked_points", sum(not result.lock.locked for result in results))
+    figure("hrr1_db", min(result.hrr1_db for result in results))
+    figure("amplitude_mv", min(result.amplitude for result in results) * 1e3)
+    figure("supply_mw", max(result.power for result in results) * 1e3)
+
+
+# ------------------------------------------------------------------------------
+# Lock range by bisection, four chains side by side
+# ------------------------------------------------------------------------------
+def _locked(setting, name, f_in, en):
+    path = command.simulate(setting, Run(name, params(NOMINAL_CODE, f_in=f_in, en=en), LOCK_STOP,
+                                         measure.OUTPUTS + [measure.SUPPLY]))
+    return measure.output(path, f_in, LOCK_ON, setting.vdd).lock.locked
+
+
+def _edge(setting, centre, en, side):
+    """Last locked input frequency towards one side, by bisection."""
+    tag = f"range_en{en}_{'high' if side > 0 else 'low'}"
+    if not _locked(setting, f"{tag}_0", centre, en):
+        note(f"EN = {en}: the centre {3 * centre / 1e9:.3f} GHz does not lock")
+        return centre
+    inside, outside = centre, centre * (1 + side * BRACKET)
+    for step in range(1, STEPS + 1):
+        middle = (inside + outside) / 2
+        if _locked(setting, f"{tag}_{step}", middle, en):
+            inside = middle
+        else:
+            outside = middle
+    if abs(outside - centre * (1 + side * BRACKET)) < 1e-6 * centre:
+        note(f"EN = {en}: every step locked towards {'high' if side > 0 else 'low'}, the edge lies "
+             f"beyond the bracket")
+    return inside
+
+
+def lockrange(setting):
+    centre = free_running(setting, [NOMINAL_CODE], "range")[NOMINAL_CODE] / 3
+    chains = [(1, +1), (1, -1), (0, +1), (0, -1)]
+    with ThreadPoolExecutor(max_workers=len(chains)) as pool:
+        edges = list(pool.map(lambda chain: _edge(setting, centre, *chain), chains))
+
+    widths = {}
+    for en, (high, low) in ((1, edges[0:2]), (0, edges[2:4])):
+        widths[en] = (high - low) / ((high + low) / 2) * 100
+        note(f"EN = {en}: locks from {3 * low / 1e9:.3f} to {3 * high / 1e9:.3f} GHz")
+    figure("f0_ghz", 3 * centre / 1e9)
+    figure("width_pct", widths[1])
+    figure("width_off_pct", widths[0])
+    if widths[1] <= 0:
+        raise tones.MeasureError("no lock with enhancement on, so the ratio has no value")
+    figure("off_on_ratio", widths[0] / widths[1])
+
+
+# ------------------------------------------------------------------------------
+# Stress: highest Vce of every unit
+# ------------------------------------------------------------------------------
+def stress(setting):
+    units = setting.units()
+    nodes = sorted({node for unit in units for node in unit.nodes[:3] if node != "0"})
+    vectors = [f"v({node})" for node in nodes]
+
+    code = nearest_codes(free_running(setting, list(CODES), "stress"))[0]
+    runs = [Run(f"stress_en{en}_{ghz:.1f}".replace(".", "p"),
+                params(code, f_in=ghz * 1e9 / 3, en=en, t_on=STRESS_ON), STRESS_STOP, vectors)
+            for ghz in (23.7, 24.0, 24.3) for en in (0, 1)]
+    # Enhancement switched on with the input already present.
+    runs.append(Run("stress_enable", params(code, en0=0, en=1, t_on=1e-9, t_en=STRESS_ON), STRESS_STOP, vectors))
+
+    def voltage(waves, node):
+        return 0.0 if node == "0" else waves[f"v({node})"]
+
+    worst = (-np.inf, "", "")
+    forward = (-np.inf, "", "")
+    for run, path in zip(runs, command.simulate_all(setting, runs)):
+        waves = raw.read(path, vectors)
+        for unit in units:
+            collector, base, emitter = unit.nodes[:3]
+            vce = float(np.max(voltage(waves, collector) - voltage(waves, emitter)))
+            vbc = float(np.max(voltage(waves, base) - voltage(waves, collector)))
+            if vce > worst[0]:
+                worst = (vce, unit.path, run.name)
+            if vbc > forward[0]:
+                forward = (vbc, unit.path, run.name)
+        note(f"{run.name}: highest Vce so far {worst[0]:.3f} V in {worst[1]}")
+    note(f"code {code}; highest Vce {worst[0]:.3f} V in {worst[1]} during {worst[2]}")
+    note(f"highest base-collector forward bias {forward[0]:.3f} V in {forward[1]} during {forward[2]}")
+    figure("vce_peak_v", worst[0])
+    figure("vbc_peak_v", forward[0])
+
+
+BENCHES = {"band": band, "lockrange": lockrange, "stress": stress}
