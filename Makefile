@@ -1,0 +1,52 @@
+# ==============================================================================
+# Makefile -- Riolt tripler: environment, tests and sign-off
+# ==============================================================================
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv lock24 unit signoff check cputable clean
+
+all: venv
+
+# ------------------------------------------------------------------------------
+# Python environment of the measurement package
+# ------------------------------------------------------------------------------
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(VENV)/done
+
+# ------------------------------------------------------------------------------
+# Main job: locked at 24.0 GHz, typical corner
+# ------------------------------------------------------------------------------
+lock24: venv
+	signoff sim signoff/riolt.toml lock24 --corner tt
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+unit: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+check: unit signoff
+
+# ------------------------------------------------------------------------------
+# CPU time of one run of each bench, kept in doc/cpu_table.csv
+# ------------------------------------------------------------------------------
+cputable: venv
+	$(PYTHON) doc/cpu_table.py
+
+clean:
+	rm -rf build

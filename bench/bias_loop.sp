@@ -1,0 +1,72 @@
+* riolt_bias reference loop gain by Tian's double injection
+* ==============================================================================
+* bias_loop.sp -- loop gain of the reference at the PMOS diode
+* ==============================================================================
+.include design/riolt_bias.spice
+
+* ------------------------------------------------------------------------------
+* Supply, enable and block
+* ------------------------------------------------------------------------------
+vdd     vdd    0  {vdd}
+ven     en     0  {vdd}
+
+xcore   vdd  0  en  vbpp  vbinj  vbosc  vbbuf  gate  drain  riolt_bias_core
+
+* ------------------------------------------------------------------------------
+* Loop break
+* ------------------------------------------------------------------------------
+* The break sits on the PMOS diode connection, which every loop of the
+* reference passes. It keeps DC: vbreak is 0 V and ibreak carries no DC.
+vbreak  gate   drain  dc 0  ac 1
+ibreak  0      drain  dc 0  ac 0
+
+* ------------------------------------------------------------------------------
+* Run and figures
+* ------------------------------------------------------------------------------
+* The operating point must be the running state, so the reference current is
+* checked before any figure is printed.
+.control
+save v(gate) v(drain) i(vbreak) @n.xcore.xrdelta.nr1[ibody]
+op
+let iref_ua = abs(@n.xcore.xrdelta.nr1[ibody]) * 1e6
+print iref_ua
+if iref_ua < 10
+  echo "error: reference at its zero-current state, no loop figures"
+  quit 1
+end
+
+ac dec 40 1k 100g
+alter @vbreak[acmag] = 0
+alter @ibreak[acmag] = 1
+ac dec 40 1k 100g
+
+* Middlebrook's voltage and current return ratios, combined as in Tian's method
+let tv    = -ac1.v(drain) / ac1.v(gate)
+let ix    = -ac2.i(vbreak)
+let ti    = -(ix - 1) / ix
+let gain  = (tv * ti - 1) / (tv + ti + 2)
+let gain_db  = db(gain)
+let phase    = 180 / pi * cph(gain)
+let t0_db    = gain_db[0]
+
+meas ac ugf   when gain_db=0 fall=1
+meas ac ph_u  find phase at=ugf
+let pm_deg = 180 + ph_u
+let ugf_hz = ugf
+print t0_db ugf_hz pm_deg
+
+* Where the phase never reaches -180 degrees below 100 GHz, the margin is read
+* where the phase comes closest to it. The models are not trusted beyond.
+let minph = vecmin(phase)
+if minph < -180
+  meas ac f180  when phase=-180 fall=1
+  meas ac g180  find gain_db at=f180
+  let gm_db = -g180
+else
+  let closest = phase le minph
+  let gm_db   = -vecmax(gain_db * closest - 1000 * (1 - closest))
+end
+print gm_db
+.endc
+
+.end

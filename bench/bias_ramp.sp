@@ -1,0 +1,37 @@
+* riolt_bias start-up from a slow supply ramp
+* ==============================================================================
+* bias_ramp.sp -- reference start-up on a 10 ms supply ramp
+* ==============================================================================
+.include design/riolt_bias.spice
+
+* ------------------------------------------------------------------------------
+* Supply, enable and block
+* ------------------------------------------------------------------------------
+* Every node starts at zero, so the reference begins in its zero-current state.
+vdd     vdd  0  pwl(0 0 10m {vdd} 12m {vdd})
+ven     en   0  pwl(0 0 10m {vdd} 12m {vdd})
+
+xbias   vdd  0  en  vbpp  vbinj  vbosc  vbbuf  riolt_bias
+
+* ------------------------------------------------------------------------------
+* Run and figures
+* ------------------------------------------------------------------------------
+* The step is capped at 2 us, so the ramp rises at most 0.25 mV a step and the
+* start-up transient of about a microsecond is still seen in several steps.
+.control
+save v(vdd) @n.xbias.xcore.xrdelta.nr1[ibody]
+tran 2u 12m 0 2u uic
+let iref = abs(@n.xbias.xcore.xrdelta.nr1[ibody])
+
+meas tran iref_end  avg iref  from=11.5m to=12m
+let level = 0.9 * iref_end
+meas tran t90       when iref=level rise=1
+meas tran vdd90     find v(vdd) at=t90
+
+let iref_ua   = iref_end * 1e6
+let t90_ms    = t90 * 1e3
+let vdd90_v   = vdd90
+print iref_ua t90_ms vdd90_v
+.endc
+
+.end

@@ -1,0 +1,38 @@
+* ==============================================================================
+* top.inc -- tripler with its sources, loads and tank noise
+* ==============================================================================
+* Expects the supply node vdd and the parameters f_in, t_on, amp, en0, en,
+* t_en, trim1 and trim0.
+
+xdut  vdd 0 inp inn outp outn en trim1 trim0  riolt
+
+* ------------------------------------------------------------------------------
+* Reference, 100 ohm differential, 100 ps ramp at t_on
+* ------------------------------------------------------------------------------
+bsp   sp  0  v = amp * sin(2 * pi * f_in * (time - t_on)) * min(max((time - t_on) / 100p, 0), 1)
+bsn   sn  0  v = -amp * sin(2 * pi * f_in * (time - t_on)) * min(max((time - t_on) / 100p, 0), 1)
+rsp   sp  inp  50
+rsn   sn  inn  50
+
+* ------------------------------------------------------------------------------
+* Output loads, 2 pF and 150 ohm per side
+* ------------------------------------------------------------------------------
+clp   outp  loadp  2p
+rlp   loadp 0      150
+cln   outn  loadn  2p
+rln   loadn 0      150
+
+* ------------------------------------------------------------------------------
+* Control pins
+* ------------------------------------------------------------------------------
+ven   en    0  pwl(0 {en0 * vdd} {t_en} {en0 * vdd} {t_en + 100p} {en * vdd})
+vtr1  trim1 0  {trim1 * vdd}
+vtr0  trim0 0  {trim0 * vdd}
+
+* ------------------------------------------------------------------------------
+* Tank noise
+* ------------------------------------------------------------------------------
+* Seeded white current across the tank stands for its thermal noise, which
+* starts the oscillator: 4kT/R of about 600 ohm over the 50 GHz band of a
+* 10 ps step gives 1.2 uA rms.
+inoise  xdut.tp  xdut.tn  trrandom(2 10p 0 1.2u 0)
