@@ -1,0 +1,55 @@
+# ==============================================================================
+# test_measure.py -- worse side, power and code choice on known runs
+# ==============================================================================
+from pathlib import Path
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from riolt import benches, measure
+
+CASES = Path(__file__).parent / "cases"
+
+
+def run_case(folder, swap):
+    deck = (CASES / "two_sides.sp").read_text()
+    if swap:
+        deck = deck.replace("big = 0.30  small = 0.25", "big = 0.25  small = 0.30")
+        deck = deck.replace("lead_big = 0.01  lead_small = 0.02", "lead_big = 0.02  lead_small = 0.01")
+    (folder / "two_sides.sp").write_text(deck)
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed, so no raw file can be made")
+    subprocess.run(["ngspice", "-b", "two_sides.sp"], cwd=folder, check=True, capture_output=True)
+    return folder / "two_sides.raw"
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_worse_side_in_both_orders(tmp_path, swap):
+    result = measure.output(run_case(tmp_path, swap), 8e9, 1e-9, 1.2)
+    assert result.lock.locked
+    assert result.amplitude == pytest.approx(0.25, rel=1e-3)
+    # The side with 0.25 V at 3f carries 20 mV at f: 21.9 dB, the other 29.5 dB.
+    assert result.hrr1_db == pytest.approx(21.94, abs=0.05)
+    assert result.power == pytest.approx(1.2 * 1.2 / 120, rel=1e-3)
+
+
+def test_nearest_code_in_both_orders():
+    assert benches.nearest_codes({"00": 24.5e9, "01": 23.9e9, "10": 23.1e9})[0] == "01"
+    assert benches.nearest_codes({"00": 23.9e9, "01": 24.5e9, "10": 23.1e9})[0] == "00"
+    assert benches.nearest_codes({"00": 24.2e9, "01": 23.7e9})[:2] == ["00", "01"]
+
+
+def test_codes_set_the_trim_pins():
+    assert benches.params("10")["trim1"] == 1 and benches.params("10")["trim0"] == 0
+    assert benches.params("01")["trim1"] == 0 and benches.params("01")["trim0"] == 1
+
+
+def test_free_running_frequency_and_swing(tmp_path):
+    path = run_case(tmp_path, False)
+    frequency, swing = measure.free_running(path, 2e-9)
+    assert frequency == pytest.approx(24e9, rel=1e-3)
+    phase = np.linspace(0, 2 * np.pi, 100001)
+    minus = -0.25 * np.cos(3 * phase) + 0.02 * np.cos(phase)
+    assert swing == pytest.approx((minus.max() - minus.min()) / 2, rel=2e-3)
