@@ -95,7 +95,9 @@ from the second review.
      - Faults aimed at single-run block benches, the lock range chains run
        side by side from the measured free-running frequency, and each
        bench's CPU time kept beside its run count.
-     - The CPU table of the README, made by doc/cpu_table.py.
+     - The CPU table of the README (doc/cpu_table.csv, made by
+       doc/cpu_table.py) and the time of .ci/run: 15.7 minutes on 8 cores
+       and 114 CPU minutes on 2026-12-20, with no planted fault yet.
    * - 9
      - A 10 ns supply ramp can start a self-biased reference through the
        capacitance of its gate line, while a board ramp of 0.1 to 10 ms leaves
