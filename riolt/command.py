@@ -12,7 +12,7 @@ from . import netlist
 
 TOP_NETS = ["vdd", "0", "inp", "inn", "outp", "outn", "en", "trim1", "trim0"]
 
-# Log lines that void a run, as the sign-off tool reads them too.
+# ngspice messages that void a run
 FATAL = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"interrupted due to error|Timestep too small|no such command|"
                    r"Unable to open input file|^Undefined parameter|^Too (few|many) parameters",
