@@ -1,12 +1,13 @@
 # ==============================================================================
 # Makefile -- Riolt tripler: environment, tests and sign-off
 # ==============================================================================
-VENV    := build/venv
-PYTHON  := $(VENV)/bin/python
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VENV      := build/venv
+PYTHON    := $(VENV)/bin/python
+PYTHON_EXE ?= /opt/eda/bin/python3
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv lock24 unit signoff check cputable clean
+.PHONY: all venv layout lock24 unit centroid signoff check crossings cputable clean
 
 all: venv
 
@@ -21,6 +22,12 @@ $(VENV)/done: requirements.txt
 venv: $(VENV)/done
 
 # ------------------------------------------------------------------------------
+# Layout of the four HBT blocks, GDS under build/gds
+# ------------------------------------------------------------------------------
+layout:
+	$(PYTHON_EXE) layout/riolt_core.py
+
+# ------------------------------------------------------------------------------
 # Main job: locked at 24.0 GHz, typical corner
 # ------------------------------------------------------------------------------
 lock24: venv
@@ -29,10 +36,13 @@ lock24: venv
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
-unit: venv
+unit: venv layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+centroid: venv
+	$(PYTHON) -m pytest -q tests/test_centroid.py
+
+signoff: venv layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -41,6 +51,12 @@ signoff: venv
 	done
 
 check: unit signoff
+
+# ------------------------------------------------------------------------------
+# Block benches at the crossings of the ranges, outside CI
+# ------------------------------------------------------------------------------
+crossings: venv layout
+	$(PYTHON) doc/crossings.py
 
 # ------------------------------------------------------------------------------
 # CPU time of one run of each bench, kept in doc/cpu_table.csv

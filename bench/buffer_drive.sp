@@ -3,28 +3,29 @@ Riolt buffer driven from a tank-like source
 * buffer_drive.sp -- output buffer under a 0.2 V tank drive
 * ==============================================================================
 
+.include design/riolt_bias.spice
+.include design/riolt_buffer.spice
 .include design/coils.spice
+.include design/riolt.spice
 
 .param fd    = 24e9
 .param drive = 0.2
 
 * ------------------------------------------------------------------------------
-* Supplies and bias stand-in
+* Supplies and bias
 * ------------------------------------------------------------------------------
 VDDB   vddb   0      {vdd}
 VDDR   vddr   0      {vdd}
-
-* Unit replica with 2 R_E in its emitter, fed 0.8 mA
-IBBUF  vddr   vbbuf  0.8m
-XQRB   vbbuf  vbbuf  erb   0    npn13G2
-XRRB1  erb    erb2   0     rppd  w=10u  l=0.5u
-XRRB2  erb2   0      0     rppd  w=10u  l=0.5u
+xbias  vddr   0      vddr  vbpp  vbinj  vbosc  vbbuf  riolt_bias
 
 * ------------------------------------------------------------------------------
 * Tank-like drive
 * ------------------------------------------------------------------------------
-VTP    tpd    0      dc {vdd-0.2}  sin({vdd-0.2} {drive}  {fd})
-VTN    tnd    0      dc {vdd-0.2}  sin({vdd-0.2} {-drive} {fd})
+* The drive rides on the supply, at the top of the tank feed. The buffer bases
+* are AC-coupled, so the tank's DC level only sets the bias across XCCP and
+* XCCN, and the bench holds no copy of it.
+VTP    tpd    vddb   dc 0  sin(0 {drive}  {fd})
+VTN    tnd    vddb   dc 0  sin(0 {-drive} {fd})
 RTP    tpd    tp     1
 RTN    tnd    tn     1
 
@@ -33,8 +34,7 @@ RTN    tnd    tn     1
 * ------------------------------------------------------------------------------
 xbuffer   tp tn cp cn fb outp outn vbbuf vddb 0   riolt_buffer
 xoutcoils cp cn fb outp outn 0                    riolt_output_coils
-xwcp      cp   0  cparasitic c=5f
-xwcn      cn   0  cparasitic c=5f
+xwire     tp   tn  0  0  0  0  cp  cn  0    riolt_wiring
 
 CLP    outp   lp     2p
 RLP    lp     0      150
@@ -42,7 +42,6 @@ CLN    outn   ln     2p
 RLN    ln     0      150
 
 .control
-save v(outp) v(outn) v(cp) v(cn) v(xbuffer.emp) v(xbuffer.emn) v(xbuffer.bp) v(xbuffer.bn) i(vddb) v(vbbuf)
 set outmin = 1e9
 set h2max  = -1e9
 set imax   = 0
@@ -53,7 +52,21 @@ foreach tag 237 243
   let f = $tag*1e8
   alterparam fd = $&f
   reset
+  save v(outp) v(outn) v(cp) v(cn) v(xbuffer.emp) v(xbuffer.emn) v(xbuffer.bp) v(xbuffer.bn) i(vddb) v(vbbuf)
+  save @n.xbias.xcore.xrdelta.nr1[ibody]
   tran 0.25p 4n 0 0.5p
+
+  * The reference must be running and the run complete before any figure.
+  let iref_ua = abs(@n.xbias.xcore.xrdelta.nr1[ibody][0]) * 1e6
+  let tend = time[length(time) - 1]
+  if iref_ua < 10
+    echo "error: reference at its zero-current state, no buffer figures"
+    quit 1
+  end
+  if tend < 4n - 1p
+    echo "error: transient stopped early, no buffer figures"
+    quit 1
+  end
   let t1 = 4n
   let t0 = t1 - 40/f
   let w  = 2*pi*f*time

@@ -1,105 +1,52 @@
-Riolt free-running oscillator with band trim and buffer
+Riolt free-running core per trim code
 * ==============================================================================
 * osc_free.sp -- free-running frequency and swing per trim code
 * ==============================================================================
+.include bench/core.inc
 
-.include design/coils.spice
+* Input at rest, so the core free-runs from the seeded tank noise of top.inc
+.param f_in = 8e9  t_on = 1  amp = 0
+.param en0 = 1  en = 1  t_en = 1n
+.param trim1 = 0  trim0 = 1
 
-.param bit1 = 0
-.param bit0 = 1
-
-* ------------------------------------------------------------------------------
-* Supplies, one a block
-* ------------------------------------------------------------------------------
-VDDO   vddo   0      {vdd}
-VDDT   vddt   0      {vdd}
-VDDB   vddb   0      {vdd}
-VDDR   vddr   0      {vdd}
-
-* ------------------------------------------------------------------------------
-* Bias stand-ins
-* ------------------------------------------------------------------------------
-* VBOSC: unit replica at 160 uA with 4 R_E in its emitter
-IBOSC  vddr   vbosc  160u
-XQRO   vbosc  vbosc  ero    0    npn13G2
-XRRO1  ero    ero2   0      rppd  w=2u   l=0.89u
-XRRO2  ero2   ero3   0      rppd  w=2u   l=0.89u
-XRRO3  ero3   ero4   0      rppd  w=2u   l=0.89u
-XRRO4  ero4   0      0      rppd  w=2u   l=0.89u
-
-* VBBUF: unit replica at 0.8 mA with 2 R_E in its emitter
-IBBUF  vddr   vbbuf  0.8m
-XQRB   vbbuf  vbbuf  erb    0    npn13G2
-XRRB1  erb    erb2   0      rppd  w=10u  l=0.5u
-XRRB2  erb2   0      0      rppd  w=10u  l=0.5u
-
-* ------------------------------------------------------------------------------
-* Trim code
-* ------------------------------------------------------------------------------
-VT1    trim1  0      {bit1*vdd}
-VT0    trim0  0      {bit0*vdd}
-
-* ------------------------------------------------------------------------------
-* Blocks and coils
-* ------------------------------------------------------------------------------
-xosc      tp tn tf vbosc vddo 0                   riolt_osc
-xtrim     tp tn trim1 trim0 vddt 0                riolt_trim
-xbuffer   tp tn cp cn fb outp outn vbbuf vddb 0   riolt_buffer
-xtank     tp tn tf                                riolt_tank_coil
-xoutcoils cp cn fb outp outn 0                    riolt_output_coils
-
-* Top-level wires, and the injection pair's collectors
-xwtp      tp   0  cparasitic c=15f
-xwtn      tn   0  cparasitic c=15f
-xwcp      cp   0  cparasitic c=5f
-xwcn      cn   0  cparasitic c=5f
-xinjp     tp   0  cparasitic c=8f
-xinjn     tn   0  cparasitic c=8f
-
-* ------------------------------------------------------------------------------
-* Loads and start-up kick
-* ------------------------------------------------------------------------------
-CLP    outp   lp     2p
-RLP    lp     0      150
-CLN    outn   ln     2p
-RLN    ln     0      150
-
-* A fixed 20 uA, 20 ps differential pulse breaks the symmetry
-IKICK  tp     tn     pwl(0 0 10p 20u 20p 0)
+vsupply  vdd 0  {vdd}
+.include bench/top.inc
 
 .control
-save v(tp) v(tn) v(outp) v(outn) v(cp) v(cn) v(xosc.eo) v(xbuffer.emp) v(xbuffer.emn) i(vddo) i(vddb) v(vbosc) v(vbbuf)
-set tankmin = 1e9
-set outmin  = 1e9
-set ioscmax = 0
-set ibufmax = 0
-set vcemax  = 0
-set offbest = 1e9
+set tankmin  = 1e9
+set outmin   = 1e9
+set isupmax  = 0
+set vcemax   = 0
+set offbest  = 1e9
 set codebest = none
-set failed = 0
+set failed   = 0
 
 foreach code 00 01 10 11
   if $code = 00
-    alterparam bit1 = 0
-    alterparam bit0 = 0
+    alterparam trim1 = 0
+    alterparam trim0 = 0
   end
   if $code = 01
-    alterparam bit1 = 0
-    alterparam bit0 = 1
+    alterparam trim1 = 0
+    alterparam trim0 = 1
   end
   if $code = 10
-    alterparam bit1 = 1
-    alterparam bit0 = 0
+    alterparam trim1 = 1
+    alterparam trim0 = 0
   end
   if $code = 11
-    alterparam bit1 = 1
-    alterparam bit0 = 1
+    alterparam trim1 = 1
+    alterparam trim0 = 1
   end
+  * reset drops the save list, so it is given again for every code
   reset
+  save v(xdut.tp) v(xdut.tn) v(loadp) v(loadn) v(xdut.cp) v(xdut.cn)
+  save v(xdut.xosc.eo) v(xdut.xbuffer.emp) v(xdut.xbuffer.emn) v(xdut.vbosc) v(xdut.vbbuf)
+  save i(vsupply) @n.xdut.xbias.xcore.xrdelta.nr1[ibody]
   tran 0.5p 10n 0 0.5p
 
-  * frequency from 40 whole periods after 7 ns
-  let d = v(tp) - v(tn)
+  * ---- frequency from 40 whole periods after 7 ns ----
+  let d = v(xdut.tp) - v(xdut.tn)
   let tz1  = -1
   let tz6  = -1
   let tz36 = -1
@@ -112,16 +59,16 @@ foreach code 00 01 10 11
   if tz41 > tz1
     let f0 = 40/(tz41 - tz1)
 
-    * coherent DFT over the same 40 periods
+    * ---- coherent DFT over the same 40 periods ----
     let w   = 2*pi*f0*time
-    let xtp = v(tp)*cos(w)
-    let ytp = v(tp)*sin(w)
-    let xtn = v(tn)*cos(w)
-    let ytn = v(tn)*sin(w)
-    let xop = v(outp)*cos(w)
-    let yop = v(outp)*sin(w)
-    let xon = v(outn)*cos(w)
-    let yon = v(outn)*sin(w)
+    let xtp = v(xdut.tp)*cos(w)
+    let ytp = v(xdut.tp)*sin(w)
+    let xtn = v(xdut.tn)*cos(w)
+    let ytn = v(xdut.tn)*sin(w)
+    let xop = v(loadp)*cos(w)
+    let yop = v(loadp)*sin(w)
+    let xon = v(loadn)*cos(w)
+    let yon = v(loadn)*sin(w)
     meas tran ixtp integ xtp from=$&tz1 to=$&tz41
     meas tran iytp integ ytp from=$&tz1 to=$&tz41
     meas tran ixtn integ xtn from=$&tz1 to=$&tz41
@@ -135,25 +82,24 @@ foreach code 00 01 10 11
     let aop = 2*f0/40*sqrt(ixop^2 + iyop^2)
     let aon = 2*f0/40*sqrt(ixon^2 + iyon^2)
 
-    * envelope drift between the first and last 5 periods
-    meas tran ppa pp v(tp) from=$&tz1  to=$&tz6
-    meas tran ppb pp v(tp) from=$&tz36 to=$&tz41
+    * ---- envelope drift between the first and last 5 periods ----
+    meas tran ppa pp v(xdut.tp) from=$&tz1  to=$&tz6
+    meas tran ppb pp v(xdut.tp) from=$&tz36 to=$&tz41
 
-    * currents and Vce
-    let iosc = -i(vddo)
-    let ibuf = -i(vddb)
-    let vc5 = v(tp) - v(xosc.eo)
-    let vc6 = v(tn) - v(xosc.eo)
-    let vc7 = v(cp) - v(xbuffer.emp)
-    let vc8 = v(cn) - v(xbuffer.emn)
-    meas tran iosca avg iosc from=$&tz1 to=$&tz41
-    meas tran ibufa avg ibuf from=$&tz1 to=$&tz41
+    * ---- supply current and Vce ----
+    * Block currents are not read, because the drawn blocks are simulated as
+    * extracted netlists whose devices are renumbered.
+    let vc5 = v(xdut.tp) - v(xdut.xosc.eo)
+    let vc6 = v(xdut.tn) - v(xdut.xosc.eo)
+    let vc7 = v(xdut.cp) - v(xdut.xbuffer.emp)
+    let vc8 = v(xdut.cn) - v(xdut.xbuffer.emn)
+    meas tran isupa avg i(vsupply) from=$&tz1 to=$&tz41
     meas tran vce5 max vc5 from=$&tz1 to=$&tz41
     meas tran vce6 max vc6 from=$&tz1 to=$&tz41
     meas tran vce7 max vc7 from=$&tz1 to=$&tz41
     meas tran vce8 max vc8 from=$&tz1 to=$&tz41
 
-    * worse side and highest Vce
+    * ---- worse side and highest Vce ----
     let tank = 1000*atp
     if atn < atp
       let tank = 1000*atn
@@ -174,14 +120,12 @@ foreach code 00 01 10 11
     end
     let fg  = f0/1e9
     let env = 100*(ppb/ppa - 1)
-    let io  = 1000*iosca
-    let ib  = 1000*ibufa
+    let isup = 1000*abs(isupa)
     let off = 100*abs(f0/24e9 - 1)
     echo "f0_{$code}_ghz = $&fg"
     echo "tank_{$code}_mv = $&tank"
     echo "out_{$code}_mv = $&out"
-    echo "iosc_{$code}_ma = $&io"
-    echo "ibuf_{$code}_ma = $&ib"
+    echo "isupply_{$code}_ma = $&isup"
     echo "vce_{$code}_v = $&vce"
     echo "envelope_{$code}_pct = $&env"
 
@@ -191,11 +135,8 @@ foreach code 00 01 10 11
     if out < $outmin
       set outmin = $&out
     end
-    if io > $ioscmax
-      set ioscmax = $&io
-    end
-    if ib > $ibufmax
-      set ibufmax = $&ib
+    if isup > $isupmax
+      set isupmax = $&isup
     end
     if vce > $vcemax
       set vcemax = $&vce
@@ -214,19 +155,22 @@ foreach code 00 01 10 11
   end
 end
 
-let vbo = v(vbosc)[0]
-let vbb = v(vbbuf)[0]
+* ---- summary and the bias it ran on ----
 if $failed = 0
+  meas tran vbo   avg v(xdut.vbosc) from=9n to=10n
+  meas tran vbb   avg v(xdut.vbbuf) from=9n to=10n
+  meas tran irefa avg @n.xdut.xbias.xcore.xrdelta.nr1[ibody] from=9n to=10n
+  let iref = 1e6*abs(irefa)
   echo "tank_mv = $tankmin"
   echo "out_mv = $outmin"
-  echo "iosc_ma = $ioscmax"
-  echo "ibuf_ma = $ibufmax"
+  echo "isupply_ma = $isupmax"
   echo "vce_max_v = $vcemax"
   echo "nearest code $codebest"
   echo "offset_pct = $offbest"
+  echo "vbosc_v = $&vbo"
+  echo "vbbuf_v = $&vbb"
+  echo "iref_ua = $&iref"
 end
-echo "vbosc_v = $&vbo"
-echo "vbbuf_v = $&vbb"
 .endc
 
 .end

@@ -2,10 +2,13 @@
 * ==============================================================================
 * pairs_driven.sp -- both pairs driven at 0 dBm, EN on and off
 * ==============================================================================
+.include design/riolt_bias.spice
+.include design/riolt_pushpush.spice
+.include design/riolt_inject.spice
+.include design/riolt_osc.spice
 .include design/coils.spice
+.include design/riolt.spice
 
-.param ibpp  = 4u
-.param ibinj = 10u
 .param fin   = 8e9
 .param amp   = 0.447
 .param en    = 1
@@ -14,18 +17,13 @@
 .csparam fin = {fin}
 
 * ------------------------------------------------------------------------------
-* Supply and bias stand-ins
+* Supply, enable and bias
 * ------------------------------------------------------------------------------
-* With EN = 0 the VBPP replica current stops and the node is pulled to ground,
-* as riolt_bias does.
+* The push-push feed has its own supply so that its current can be read.
 vdd     vdd    0      {vdd}
 vfeed   vddpp  0      {vdd}
-ipp     vdd    vbpp   {ibpp * en}
-xqrpp   vbpp   vbpp   erpp   0      npn13G2
-xrrpp   erpp   0      0      rppd   w=3.33u  l=0.5u
-rpd     vbpp   0      {en > 0.5 ? 1e12 : 100}
-iinj    vdd    vbinj  {ibinj}
-xqrinj  vbinj  vbinj  0      0      npn13G2
+ven     en     0      {en * vdd}
+xbias   vdd    0      en     vbpp   vbinj  vbosc  vbbuf  riolt_bias
 
 * ------------------------------------------------------------------------------
 * 0 dBm input, 50 ohm per side, 100 ps ramp
@@ -42,19 +40,56 @@ xpushpush  inp  inn  a   fa   vbpp   vddpp  0  riolt_pushpush
 xinject    inp  inn  tp  tn   b      vbinj  0  riolt_inject
 xxfmr      a    fa   b   0                     riolt_transformer
 
-* Top-level wire loads
-xwa     a      0      cparasitic  c=8f
-xwb     b      0      cparasitic  c=8f
-xwinp   inp    0      cparasitic  c=10f
-xwinn   inn    0      cparasitic  c=10f
+* Wiring between blocks, from the top level; the buffer's side is absent
+xwire   tp     tn     a      b      inp    inn    0      0      0      riolt_wiring
 
 * ------------------------------------------------------------------------------
-* Tank stand-in
+* Unit current sense
 * ------------------------------------------------------------------------------
-* The collectors are held at VDD - 0.2 V, so the 3f current is read into a
-* short circuit. The stress runs add the locked 0.2 V tank swing at 3f.
-btp     tp     0      v = {vdd - 0.2} - {swing} * cos(3 * 6.283185307 * {fin} * time + {phase} * 3.14159265 / 180) * min(1, time / 100p)
-btn     tn     0      v = {vdd - 0.2} + {swing} * cos(3 * 6.283185307 * {fin} * time + {phase} * 3.14159265 / 180) * min(1, time / 100p)
+* The drawn blocks are simulated as extracted netlists, whose devices cannot
+* be probed by name. A spare unit driven by copies of the terminal voltages of
+* one unit on each side carries that unit's collector current. The copies
+* only observe, so they load no node of the blocks.
+ec1     sc1    0      a             0  1
+eb1     sb1    0      xpushpush.b1  0  1
+ee1     se1    0      xpushpush.e1  0  1
+vs1     sc1    qc1    0
+xqs1    qc1    sb1    se1    0      npn13G2
+
+ec2     sc2    0      a             0  1
+eb2     sb2    0      xpushpush.b2  0  1
+ee2     se2    0      xpushpush.e2  0  1
+vs2     sc2    qc2    0
+xqs2    qc2    sb2    se2    0      npn13G2
+
+ec3     sc3    0      tp            0  1
+eb3     sb3    0      xinject.b1    0  1
+ee3     se3    0      b             0  1
+vs3     sc3    qc3    0
+xqs3    qc3    sb3    se3    0      npn13G2
+
+ec4     sc4    0      tn            0  1
+eb4     sb4    0      xinject.b2    0  1
+ee4     se4    0      b             0  1
+vs4     sc4    qc4    0
+xqs4    qc4    sb4    se4    0      npn13G2
+
+* ------------------------------------------------------------------------------
+* Tank, held at its DC level
+* ------------------------------------------------------------------------------
+* The oscillator and the tank coil set the DC level of the collectors through
+* the real feed. The 1 nF from each side to ground is a bench short at RF, so
+* the 3f current is read into a short circuit and the oscillator cannot start.
+* The level is that of the resting oscillator, which draws less than a locked
+* one, so the stress runs read Vce a little high.
+xosc    tankp  tankn  tf     vbosc  vdd    0      riolt_osc
+xtank   tankp  tankn  tf                          riolt_tank_coil
+cshp    tankp  0      1n
+cshn    tankn  0      1n
+
+* The stress runs add the locked 0.2 V tank swing at 3f across the short.
+btp     tp     tankp  v = -{swing} * cos(3 * 6.283185307 * {fin} * time + {phase} * 3.14159265 / 180) * min(1, time / 100p)
+btn     tn     tankn  v = {swing} * cos(3 * 6.283185307 * {fin} * time + {phase} * 3.14159265 / 180) * min(1, time / 100p)
 
 .control
 let tstep = 1 / (96 * fin)
@@ -65,21 +100,29 @@ let omega = 2 * pi * fin
 * ------------------------------------------------------------------------------
 * Each run settles for 48 input periods and is read over the last 16, on a
 * grid of 96 points per period. The save list is set after every reset,
-* because reset clears the device currents from it.
+* because reset clears the device currents from it. No figure is printed
+* unless the reference runs. The driven phase is that of the 2f tone at B
+* against the inverse of the one at A, within -180 to 180 degrees.
 foreach state 1 0
   alterparam en = $state
   alterparam swing = 0
   reset
-  save v(a) v(b) i(btp) i(btn) i(vfeed)
+  save v(a) v(b) i(btp) i(btn) i(vfeed) v(tankp)
   save v(vbpp) v(vbinj) v(xpushpush.b1) v(xinject.b1)
-  save @q.xpushpush.xq1a.qnpn13g2[ic] @q.xpushpush.xq2a.qnpn13g2[ic]
-  save @q.xinject.xq3a.qnpn13g2[ic] @q.xinject.xq4a.qnpn13g2[ic]
+  save i(vs1) i(vs2) i(vs3) i(vs4)
+  save @n.xbias.xcore.xrdelta.nr1[ibody]
   tran $&tstep 8n 6n 0.5p
-  let q1 = @q.xpushpush.xq1a.qnpn13g2[ic]
-  let q2 = @q.xpushpush.xq2a.qnpn13g2[ic]
-  let q3 = @q.xinject.xq3a.qnpn13g2[ic]
-  let q4 = @q.xinject.xq4a.qnpn13g2[ic]
-  linearize v(a) v(b) i(btp) i(btn) i(vfeed) v(vbpp) v(vbinj) v(xpushpush.b1) v(xinject.b1) q1 q2 q3 q4
+  let iref_ua = mean(abs(@n.xbias.xcore.xrdelta.nr1[ibody])) * 1e6
+  if iref_ua < 10
+    echo "error: reference at its zero-current state, no figures"
+    quit 1
+  end
+  set iref = "$&iref_ua"
+  let q1 = i(vs1)
+  let q2 = i(vs2)
+  let q3 = i(vs3)
+  let q4 = i(vs4)
+  linearize v(a) v(b) i(btp) i(btn) i(vfeed) v(tankp) v(vbpp) v(vbinj) v(xpushpush.b1) v(xinject.b1) q1 q2 q3 q4
   let last = length(time) - 2
   let tw = time[0, last]
   let icp = -i(btp)[0, last]
@@ -100,19 +143,24 @@ foreach state 1 0
   if $state eq 1
     set i3on = "$&i3"
     set phaseon = "$&i3phase"
+    let driven = 180 / pi * ph(hb / (-ha))
+    echo "iref_ua = $iref"
     echo "ipp_ma = $&ipp"
     echo "iinj_ma = $&iinj"
     echo "ipeak_unit_ma = $&ipeak"
     echo "a2_on_v = $&a2"
     echo "b2_on_v = $&b2"
+    echo "xfmr_driven_phase_deg = $&driven"
     echo "b_min_on_v = $&bmin"
     echo "a_min_on_v = $&amin"
     let vbpp = mean(v(vbpp)[0, last])
     let vbinj = mean(v(vbinj)[0, last])
+    let vtank = mean(v(tankp)[0, last])
     let droppp = (vbpp - mean(v(xpushpush.b1)[0, last])) * 1e3
     let dropinj = (vbinj - mean(v(xinject.b1)[0, last])) * 1e3
     echo "vbpp_v = $&vbpp"
     echo "vbinj_v = $&vbinj"
+    echo "tank_dc_v = $&vtank"
     echo "base_drop_pp_mv = $&droppp"
     echo "base_drop_inj_mv = $&dropinj"
   else

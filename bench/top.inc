@@ -32,7 +32,8 @@ vtr0  trim0 0  {trim0 * vdd}
 * ------------------------------------------------------------------------------
 * Tank noise
 * ------------------------------------------------------------------------------
-* Seeded white current across the tank stands for its thermal noise, which
-* starts the oscillator: 4kT/R of about 600 ohm over the 50 GHz band of a
-* 10 ps step gives 1.2 uA rms.
-inoise  xdut.tp  xdut.tn  trrandom(2 10p 0 1.2u 0)
+* Seeded white current across the tank stands for the noise of the whole core,
+* which starts the oscillator. bench/tank_noise.sp gives 13.5 pA/sqrt(Hz)
+* across the tank at slow, 1.14 V and 85 C, which is 3.02 uA rms over the
+* 50 GHz band of a 10 ps step.
+inoise  xdut.tp  xdut.tn  trrandom(2 10p 0 3.02u 0)

@@ -2,57 +2,56 @@
 * ==============================================================================
 * xfmr_ac.sp -- loaded transformer network, transfer A to B
 * ==============================================================================
-.include design/coils.spice
-
-.param ibpp  = 8u
-.param ibinj = 25u
+.include bench/core.inc
 
 * ------------------------------------------------------------------------------
-* Supply and bias stand-ins
+* Whole core at rest
 * ------------------------------------------------------------------------------
+* The network is loaded by the real pairs, tank, buffer and wiring of the top
+* level, biased by riolt_bias, with enhancement on and the nominal trim code.
 vdd     vdd    0      {vdd}
-ipp     vdd    vbpp   {ibpp}
-xqrpp   vbpp   vbpp   erpp   0      npn13G2
-xrrpp   erpp   0      0      rppd   w=3.33u  l=0.5u
-iinj    vdd    vbinj  {ibinj}
-xqrinj  vbinj  vbinj  0      0      npn13G2
+ven     en     0      {vdd}
+vtr1    trim1  0      0
+vtr0    trim0  0      {vdd}
 
-* ------------------------------------------------------------------------------
+xdut    vdd  0  inp  inn  outp  outn  en  trim1  trim0  riolt
+
 * Input source at rest, 50 ohm per side
-* ------------------------------------------------------------------------------
 vsp     sp     0      0
 vsn     sn     0      0
 rsp     sp     inp    50
 rsn     sn     inn    50
 
-* ------------------------------------------------------------------------------
-* Pairs, transformer and tank load
-* ------------------------------------------------------------------------------
-xpushpush  inp  inn  a   fa   vbpp   vdd  0    riolt_pushpush
-xinject    inp  inn  tp  tn   b      vbinj  0  riolt_inject
-xxfmr      a    fa   b   0                     riolt_transformer
-xtank      tp   tn   tf                        riolt_tank_coil
-vtf        tf   0    {vdd - 0.2}
-xctp       tp   0    cap_cmim  w=10.75u  l=10.75u
-xctn       tn   0    cap_cmim  w=10.75u  l=10.75u
-
-* Top-level wire loads
-xwa     a      0      cparasitic  c=8f
-xwb     b      0      cparasitic  c=8f
-xwinp   inp    0      cparasitic  c=10f
-xwinn   inn    0      cparasitic  c=10f
-xwtp    tp     0      cparasitic  c=15f
-xwtn    tn     0      cparasitic  c=15f
+* Output loads, 2 pF and 150 ohm per side
+clp     outp   loadp  2p
+rlp     loadp  0      150
+cln     outn   loadn  2p
+rln     loadn  0      150
 
 * AC current into node A
-ia      0      a      dc 0  ac 1
+ia      0      xdut.a  dc 0  ac 1
 
 .control
+save v(xdut.a) v(xdut.b) @n.xdut.xbias.xcore.xrdelta.nr1[ibody]
+
+* ------------------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------------------
+* The reference has a zero-current state, so no figure is printed unless the
+* operating point found is the running one.
+op
+let iref_ua = abs(@n.xdut.xbias.xcore.xrdelta.nr1[ibody]) * 1e6
+echo "iref_ua = $&iref_ua"
+if iref_ua < 10
+  echo "error: reference at its zero-current state, no transfer figures"
+  quit 1
+end
+
 ac lin 1161 2e9 60e9
 
 * Transfer and drive-point impedance
-let zba = v(b)
-let zaa = v(a)
+let zba = v(xdut.b)
+let zaa = v(xdut.a)
 let mba = mag(zba)
 let maa = mag(zaa)
 let wanted = 180 / pi * ph(-zba)

@@ -37,17 +37,30 @@ KDS  LD   LS   {k_ds}
 * ------------------------------------------------------------------------------
 * Buffer coils L_O and L_M, 24 GHz
 * ------------------------------------------------------------------------------
+* L_O and L_M are each one centre-tapped coil, tapped at FB and at ground. The
+* halves couple by k, so a side sees l_load (l_match) in the differential mode
+* and a third of it in the common mode, which shorts the common-mode 16 GHz
+* tone that the tank passes on. k = 0.5 is an estimate for a two-turn
+* symmetric coil, not a field solution.
 .subckt riolt_output_coils CP CN FB OUTP OUTN VSS
 .param l_load  = 800p
 .param l_match = 995p
+.param k_load  = 0.5
+.param k_match = 0.5
 .param r_load  = {2 * 3.14159265 * 24e9 * l_load / 10}
 .param r_match = {2 * 3.14159265 * 24e9 * l_match / 10}
-LOP  CP    CPR   {l_load}
+
+* L_O, dot of LON at the tap so that the halves aid differentially
+LOP  CP    CPR   {l_load / (1 + k_load)}
 ROP  CPR   FB    {r_load}
-LON  CN    CNR   {l_load}
-RON  CNR   FB    {r_load}
-LMP  OUTP  OPR   {l_match}
+LON  FB    CNR   {l_load / (1 + k_load)}
+RON  CNR   CN    {r_load}
+KO   LOP   LON   {k_load}
+
+* L_M
+LMP  OUTP  OPR   {l_match / (1 + k_match)}
 RMP  OPR   VSS   {r_match}
-LMN  OUTN  ONR   {l_match}
-RMN  ONR   VSS   {r_match}
+LMN  VSS   ONR   {l_match / (1 + k_match)}
+RMN  ONR   OUTN  {r_match}
+KM   LMP   LMN   {k_match}
 .ends riolt_output_coils

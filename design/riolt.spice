@@ -24,8 +24,17 @@ xoutcoils  CP CN FB OUTP OUTN VSS                      riolt_output_coils
 * ------------------------------------------------------------------------------
 * Wiring between blocks
 * ------------------------------------------------------------------------------
+xwire      TP TN A B INP INN CP CN VSS                 riolt_wiring
+
+.ends riolt
+
+* ------------------------------------------------------------------------------
+* Wiring between blocks, estimated
+* ------------------------------------------------------------------------------
 * These loads stay in the top level until the assembled core is drawn and
-* extracted, because no block's own estimate covers the wire that joins them.
+* extracted, because no block's own extraction covers the wire that joins
+* them. Block benches instantiate this subcircuit rather than copy its values.
+.subckt riolt_wiring TP TN A B INP INN CP CN VSS
 xwtp       TP   VSS  cparasitic c=15f
 xwtn       TN   VSS  cparasitic c=15f
 xwa        A    VSS  cparasitic c=8f
@@ -34,5 +43,4 @@ xwinp      INP  VSS  cparasitic c=10f
 xwinn      INN  VSS  cparasitic c=10f
 xwcp       CP   VSS  cparasitic c=5f
 xwcn       CN   VSS  cparasitic c=5f
-
-.ends riolt
+.ends riolt_wiring

@@ -88,7 +88,7 @@ xqosc   VBOSC  VBOSC EOSC  VSS  npn13G2
 xreosc  EOSC   VSS   VSS        riolt_bias_res  r=600  w=2u
 
 * buffer, 2 units a side sharing 20 ohm, class AB at rest
-xmbuf   VBBUF  GATE  VDD   VDD  riolt_bias_leg  i=800
+xmbuf   VBBUF  GATE  VDD   VDD  riolt_bias_leg  i=850
 xqbuf   VBBUF  VBBUF EBUF  VSS  npn13G2
 xrebuf  EBUF   VSS   VSS        riolt_bias_res  r=40   w=10u
 

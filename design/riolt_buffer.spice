@@ -39,16 +39,20 @@ XCEN   EMN   VSS   cap_cmim  w=51.59u  l=51.59u
 * 30 ohm. The drop grows with the driven current, which holds the collector
 * peak down at the fast corner.
 XRFB   VDD   FB    VSS  rppd      w=8u      l=0.66u
-XCFB   FB    VSS   cap_cmim  w=81.6u   l=81.6u
+
+* 10 pF as two 5 pF cmim, because MIM.g allows at most 75 um a side
+XCFBA  FB    VSS   cap_cmim  w=57.68u  l=57.68u
+XCFBB  FB    VSS   cap_cmim  w=57.68u  l=57.68u
 
 * ------------------------------------------------------------------------------
 * Collector shunt
 * ------------------------------------------------------------------------------
-* 50 fF shunts the second harmonic of the class AB pulses, which otherwise
-* rides on the collector and raises the Vce peak and the base-collector
-* forward bias at the trough.
-XCKP   CP    VSS   cap_cmim  w=5.72u   l=5.72u
-XCKN   CN    VSS   cap_cmim  w=5.72u   l=5.72u
+* 38 fF, with about 12 fF of extracted wiring on each collector line, shunts
+* the second harmonic of the class AB pulses, which otherwise rides on the
+* collector and raises the Vce peak and the base-collector forward bias at
+* the trough.
+XCKP   CP    VSS   cap_cmim  w=4.98u   l=4.98u
+XCKN   CN    VSS   cap_cmim  w=4.98u   l=4.98u
 
 * ------------------------------------------------------------------------------
 * Output coupling
@@ -56,15 +60,5 @@ XCKN   CN    VSS   cap_cmim  w=5.72u   l=5.72u
 * Series arm of the L-match, 88 fF, with L_M to ground at the pin
 XCSP   CP    OUTP  cap_cmim  w=7.61u   l=7.61u
 XCSN   CN    OUTN  cap_cmim  w=7.61u   l=7.61u
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-XWCP   CP    VSS   cparasitic  c=3f
-XWCN   CN    VSS   cparasitic  c=3f
-XWBP   BP    VSS   cparasitic  c=2f
-XWBN   BN    VSS   cparasitic  c=2f
-XWOP   OUTP  VSS   cparasitic  c=3f
-XWON   OUTN  VSS   cparasitic  c=3f
 
 .ends riolt_buffer

@@ -13,12 +13,13 @@ xct     CT    VSS   cap_cmim  w=25.8u  l=25.8u    $ 1 pF centre tap
 * ------------------------------------------------------------------------------
 * Input coupling and base bias
 * ------------------------------------------------------------------------------
-* 25 fF against the base load passes a fraction of the drive. The pair's own
-* third harmonic falls faster with drive than the share mixed from node B, so
-* a light drive both holds the locked tank swing near 0.25 V and widens the
-* gap that enhancement makes. 300 fF gave a lock ratio of 0.78.
-xcin1   INP   B1    cap_cmim  w=4u     l=4u       $ 25 fF
-xcin2   INN   B2    cap_cmim  w=4u     l=4u
+* 29 fF against the base load, of which about 7 fF is extracted wiring,
+* passes a fraction of the drive. The pair's own third harmonic falls faster
+* with drive than the share mixed from node B, so a light drive both holds
+* the locked tank swing near 0.25 V and widens the gap that enhancement
+* makes. 300 fF gave a lock ratio of 0.78.
+xcin1   INP   B1    cap_cmim  w=4.35u  l=4.35u    $ 29 fF
+xcin2   INN   B2    cap_cmim  w=4.35u  l=4.35u
 xrb1    VBINJ B1    VSS       rppd     w=0.5u   l=9.5u   $ 5 kohm, small Ib drop
 xrb2    VBINJ B2    VSS       rppd     w=0.5u   l=9.5u
 
@@ -33,14 +34,10 @@ xq4b    TN    B2    B     VSS  npn13G2
 * ------------------------------------------------------------------------------
 * Node B tuning
 * ------------------------------------------------------------------------------
-xcb     B     VSS   cap_cmim  w=6.92u  l=6.92u    $ C_B 73 fF, tunes the network to 16 GHz
+xcb     B     VSS   cap_cmim  w=5.66u  l=5.66u    $ C_B 49 fF, tunes the network to 16 GHz
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-xwb     B     VSS   cparasitic  c=5f
-xwb1    B1    VSS   cparasitic  c=3f
-xwb2    B2    VSS   cparasitic  c=3f
-xwct    CT    VSS   cparasitic  c=2f
+* Damping branch, as on node A of the push-push pair
+xcdb    B     DB    cap_cmim  w=5.1u   l=5.1u
+xrdb    DB    VSS   VSS       rppd     w=2u     l=2.045u
 
 .ends riolt_inject

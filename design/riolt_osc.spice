@@ -34,8 +34,10 @@ XRE    EO    VSS   VSS  rppd      w=2u      l=0.89u
 * ------------------------------------------------------------------------------
 * Fixed tank capacitance
 * ------------------------------------------------------------------------------
-XCTP   TP    VSS   cap_cmim  w=5.83u   l=5.83u
-XCTN   TN    VSS   cap_cmim  w=5.83u   l=5.83u
+* 28 fF a side. The drawn blocks add about 37 fF a side of wiring to the
+* tank, so this is what the extracted netlists leave of the tank budget.
+XCTP   TP    VSS   cap_cmim  w=4.30u   l=4.30u
+XCTN   TN    VSS   cap_cmim  w=4.30u   l=4.30u
 
 * ------------------------------------------------------------------------------
 * Tank feed
@@ -45,14 +47,5 @@ XCTN   TN    VSS   cap_cmim  w=5.83u   l=5.83u
 * saturation at 1.14 V and -40 C.
 XRTF   VDD   TF    VSS  rppd      w=4u      l=1.27u
 XCTF   TF    VSS   cap_cmim  w=57.68u  l=57.68u
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-XWTP   TP    VSS   cparasitic  c=3f
-XWTN   TN    VSS   cparasitic  c=3f
-XWBP   BP    VSS   cparasitic  c=2f
-XWBN   BN    VSS   cparasitic  c=2f
-XWEO   EO    VSS   cparasitic  c=3f
 
 .ends riolt_osc

@@ -19,25 +19,24 @@ xq1b    A     B1    E1    VSS  npn13G2
 xq2a    A     B2    E2    VSS  npn13G2
 xq2b    A     B2    E2    VSS  npn13G2
 
-* The emitter resistors hold the driven current over temperature. The VBPP
-* replica carries 60 ohm in its emitter to match.
-xre1    E1    VSS   VSS       rppd     w=6.67u  l=0.5u   $ 30 ohm per side
-xre2    E2    VSS   VSS       rppd     w=6.67u  l=0.5u
+* The emitter resistors hold the driven current over temperature. 10 ohm
+* rather than 30 ohm makes up the second harmonic that the damping branches
+* on A and B take. The VBPP replica keeps its 60 ohm, 0.2 mV apart at rest.
+xre1    E1    VSS   VSS       rppd     w=20u    l=0.5u   $ 10 ohm per side
+xre2    E2    VSS   VSS       rppd     w=20u    l=0.5u
 
 * ------------------------------------------------------------------------------
 * Node A tuning and collector feed
 * ------------------------------------------------------------------------------
-xca     A     VSS   cap_cmim  w=6.92u  l=6.92u    $ C_A 73 fF, tunes the network to 16 GHz
+xca     A     VSS   cap_cmim  w=5.66u  l=5.66u    $ C_A 49 fF, tunes the network to 16 GHz
 xrfeed  VDD   FA    VSS       rppd     w=2u     l=0.5u   $ 100 ohm, A at VDD - 0.1 V
 xcfeed  FA    VSS   cap_cmim  w=36.5u  l=36.5u    $ 2 pF, FA grounded at 16 GHz
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-xwa     A     VSS   cparasitic  c=5f
-xwb1    B1    VSS   cparasitic  c=3f
-xwb2    B2    VSS   cparasitic  c=3f
-xwe1    E1    VSS   cparasitic  c=2f
-xwe2    E2    VSS   cparasitic  c=2f
+* Damping branch, 40 fF in series with 300 ohm (wRC about 1.2 at 16 GHz). It
+* lowers the resting Q of the network, and the capacitance that it shows at
+* 16 GHz falls as the cmim and rppd corners rise, which offsets part of the
+* cmim spread of the 16 GHz mode.
+xcda    A     DA    cap_cmim  w=5.1u   l=5.1u
+xrda    DA    VSS   VSS       rppd     w=2u     l=2.045u
 
 .ends riolt_pushpush

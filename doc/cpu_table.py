@@ -1,7 +1,8 @@
 # ==============================================================================
 # cpu_table.py -- CPU time of one run of each bench
 # ==============================================================================
-"""Runs each bench once at one corner and writes doc/cpu_table.csv.
+"""Runs each bench once at one corner and writes doc/cpu_table.csv. The drawn
+blocks are simulated as extracted netlists, as in CI.
 
 CPU time is the user and system time of every process that the sign-off tool
 starts for the bench. Runs are the ngspice decks that it leaves.
@@ -12,21 +13,24 @@ import resource
 import subprocess
 import sys
 
-CONFIG = "signoff/riolt.toml"
 BENCHES = [
-    ("lock24", "tt", []),
-    ("band", "tt", []),
-    ("lockrange", "tt", []),
-    ("startup", "slow", []),
-    ("locktime", "tt", ["--samples", "0"]),
-    ("stress", "tt", []),
-    ("xfmr_ac", "tt", []),
-    ("pairs_driven", "tt", []),
-    ("trim_q", "tt", []),
-    ("bias_dc", "tt", []),
-    ("bias_ramp", "slow", []),
-    ("bias_loop", "tt", []),
-    ("bias_step", "tt", []),
+    ("signoff/riolt.toml", "lock24", "tt", []),
+    ("signoff/riolt.toml", "band", "tt", []),
+    ("signoff/riolt.toml", "lockrange", "tt", []),
+    ("signoff/riolt.toml", "startup", "slow", []),
+    ("signoff/riolt.toml", "locktime", "tt", ["--samples", "0"]),
+    ("signoff/riolt.toml", "stress", "tt", []),
+    ("signoff/riolt.toml", "xfmr_ac", "tt", []),
+    ("signoff/riolt.toml", "pairs_driven", "tt", []),
+    ("signoff/riolt.toml", "trim_q", "tt", []),
+    ("signoff/riolt.toml", "bias_dc", "slow", []),
+    ("signoff/riolt.toml", "bias_ramp", "slow", []),
+    ("signoff/riolt.toml", "bias_loop", "tt", []),
+    ("signoff/riolt.toml", "bias_step", "tt", []),
+    ("signoff/riolt_core.toml", "core_pushpush", "tt", []),
+    ("signoff/riolt_core.toml", "core_inject", "tt", []),
+    ("signoff/riolt_core.toml", "core_osc", "tt", []),
+    ("signoff/riolt_core.toml", "buffer_drive", "tt", []),
 ]
 
 
@@ -38,10 +42,10 @@ def decks(folder):
 
 def main():
     rows = []
-    for bench, corner, extra in BENCHES:
+    for config, bench, corner, extra in BENCHES:
         out = Path("build/cpu") / bench
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out), *extra],
+        done = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--out", str(out), *extra],
                               capture_output=True, text=True)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         if done.returncode != 0:

@@ -11,15 +11,20 @@ Design review
 The plan was reviewed before any circuit was built, by reviewers who had only
 the specification, the locked limits and the plan, and who worked each case by
 calculation. A second review of the plan added four cases, each of which was
-then run as the shortest simulation that shows it. The table below keeps every
-finding with its failing case, its severity, the fix and the bench or row that
-covers it. Every bench named here runs in ``signoff run signoff/riolt.toml``.
+then run as the shortest simulation that shows it. Once the first circuit
+worked at three corners, the layout, fault and model sections of the plan were
+reviewed again against the built netlists, which gave findings 13 to 16. The
+table below keeps every finding with its failing case, its severity, the fix
+and the bench or row that covers it. Every bench named here runs in
+``signoff run signoff/riolt.toml`` or ``signoff run signoff/riolt_core.toml``
+unless the table says otherwise.
 
 2. Findings
 -----------
 
-The first eight findings come from the review before design, the last four
-from the second review.
+The first eight findings come from the review before design, findings 9 to 12
+from the second review, and findings 13 to 16 from the review before drawing.
+Section 3 lists the repairs that were made at the same time.
 
 .. list-table::
    :header-rows: 1
@@ -131,3 +136,85 @@ from the second review.
        bypass loads, and by a supply step.
      - Bench bias_loop at every corner (row bias_phase_margin), bench
        bias_step (row bias_ring).
+   * - 13
+     - Block benches biased the pairs, the oscillator and the buffer from
+       ideal sources that copied design values (8 uA and 25 uA where
+       riolt_bias gives 4 uA and 10 uA, 160 uA where it gives 200 uA). With
+       the design's own bias the transformer rows missed: peak 15.12 GHz and
+       phase -43.3 degrees at slow, phase +31.8 degrees at fast.
+     - serious
+     - Every block bench takes its bias from riolt_bias at the corner being
+       run and includes every block that it instantiates. The 16 GHz network
+       was retuned with a 40 fF and 300 ohm damping branch on A and on B,
+       which lowers its resting Q and offsets part of the cmim spread, and
+       C_A and C_B were re-centred on the extracted blocks.
+     - Benches xfmr_ac and pairs_driven at every corner, rows
+       transformer_peak, transformer_phase, transformer_modes and the new row
+       transformer_driven_phase (2f at B against the inverse of A, both pairs
+       driven at 0 dBm).
+   * - 14
+     - The buffer's feed bypass was one cmim of 81.6 um a side, over the
+       5625 um2 that rule MIM.g allows one device, so the drawn buffer could
+       not pass DRC.
+     - serious
+     - Two cmim of 57.68 um a side. A unit test holds every cmim of the
+       design within 75 um a side.
+     - DRC of riolt_buffer in signoff/riolt_core.toml, test
+       test_every_cmim_fits_one_device.
+   * - 15
+     - A coupling-cap slip in riolt_osc's schematic no longer reaches any
+       bench once the block is drawn, and in the circuit it stops oscillation,
+       which is a crash and not a catch. A unit swapped in an interleave
+       passes DRC and LVS and moves no row.
+     - serious
+     - Circuit faults go into parts that stay schematic: a start-up slip in
+       riolt_bias, and the reversed transformer winding, which comes with the
+       model. The layout fault is a unit strapped to the other side's
+       collector, and a project test traces each unit's base in the GDS and
+       checks that the two sides of each pair share one centroid.
+     - Faults bias_startup_gate (row bias_slow_ramp), unit_wrong_collector
+       (LVS) and swapped_unit (centroid test). The winding fault is on the
+       pending list with the model.
+   * - 16
+     - A model whose injection current is fitted at 8 GHz alone cannot follow
+       the lock edges, where the 16 GHz network turns and cuts the mixed term.
+     - serious
+     - The model splits the injection into the pair's own term and a mixed
+       term filtered by a second-order section, fitted at three input
+       frequencies.
+     - Not built yet: the model stands on the pending list.
+
+3. Repairs made with the review before drawing
+----------------------------------------------
+
+The table below lists the other repairs of the same round, each with the run
+or row that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Case
+     - Repair
+     - Covered by
+   * - Base-collector forward bias had no row. The stress bench printed
+       0.527 V in the buffer at fast, 1.26 V and -40 C.
+     - Row saturation: at most 0.5 V in every npn13G2 at the slow corner
+       (1.14 V, -40 C), read by the band bench from runs it already made.
+       The stress bench still prints its own figure.
+     - Row saturation (bench band), and the band bench at the crossings
+       (doc/crossings.csv).
+   * - The tank noise source was sized from an estimated 600 ohm loss.
+     - Sized from a .noise run of the core at rest at slow, 1.14 V and 85 C,
+       which also shows that the rppd devices make noise.
+     - Bench tank_noise, run with --schematic, and row startup.
+   * - The 16 GHz tone on each output is common mode, so P(3f) - P(2f) per
+       side missed the stretch row's 30 dB.
+     - L_O and L_M are each a centre-tapped coil whose halves couple by an
+       estimated k = 0.5, which moves the buffer's common-mode resonance from
+       18 to 31 GHz.
+     - Stretch row hrr2_mismatch (bench locktime, ten samples).
+   * - The corners had not been crossed.
+     - Each block's shortest bench and the band bench ran at nine crossings
+       of supply, temperature and process, and passives against transistors.
+     - make crossings, doc/crossings.csv.

@@ -60,6 +60,20 @@ with ``signoff sim`` at the corner given, on schematic transistors.
    98.6 mV per side 30 ns after the ramp, under the 100 mV limit. The replica
    now carries 200 uA, which gives 152 mV there and 194 mV at -40 C.
 
+1.9 Start-up noise source sized from a guess
+   The seeded current across the tank was sized from 4kT/R of an estimated
+   600 ohm tank loss, 5.3 pA/sqrt(Hz). A .noise run of the core at rest
+   (bench tank_noise, slow, 1.14 V, 85 C, schematic) gives 13.5 pA/sqrt(Hz)
+   across the tank, most of it from the oscillator pair itself, so the source
+   is now 3.02 uA rms over the 50 GHz band of a 10 ps step. The startup row
+   moved from 155 to 154 mV at 85 C, because the start is timed by the bias
+   settling after the ramp rather than by the noise.
+
+1.10 No noise analysis under KLU
+   ngspice 45 stops .noise with "not (yet) supported with option KLU" and
+   leaves no noise plot. The tank noise bench sets the sparse solver and
+   prints no figure when the plot is missing.
+
 2. Injection and transformer
 ----------------------------
 
@@ -152,3 +166,113 @@ with ``signoff sim`` at the corner given, on schematic transistors.
    a second device pulls the gate line down while the reference is below
    about a third of its current, and the sense sink is 3 uA. The reference
    settles within about 10 ns of the ramp at every corner.
+
+4. Benches
+----------
+
+4.1 Bias stand-ins that drifted from the design
+   The oscillator, buffer, transformer and pair benches biased their blocks
+   from ideal sources that copied values the design no longer had (160 uA
+   against 200 uA for the oscillator, 8 uA and 25 uA against 4 uA and 10 uA
+   for the pairs). With the real bias the oscillator read 24.45 GHz and
+   162 mV per side on code 01 at typical, against 24.22 GHz and 128 mV on the
+   stand-ins, and the transformer rows missed at slow and fast. Every block
+   bench now takes its bias from riolt_bias at the corner being run.
+
+4.2 Currents lost on reset
+   In osc_free, reset between trim codes drops the save list, and a let on a
+   device's current then read its last scalar, so the currents came out as
+   zero. The saves are repeated after each reset and the currents are read
+   from saved vectors.
+
+5. Output buffer
+----------------
+
+5.1 Feed bypass over the MIM area limit
+   The buffer's feed bypass was one cmim of 81.6 um a side, 6659 um2, over
+   the 5625 um2 that rule MIM.g allows one device. It is now two cmim of
+   57.68 um a side with the same 10 pF.
+
+5.2 Second harmonic common to both outputs
+   P(3f) - P(2f) per side read 26.6 to 28.7 dB over the ten mismatch
+   samples, against the stretch row's 30 dB. The tank's 16 GHz tone is common
+   mode. The buffer's uncoupled L_O and its collector capacitance resonated
+   near 18 GHz in the common mode, so the buffer amplified that tone and the
+   output coupling passed it to each pin. L_O and L_M are now each one
+   centre-tapped coil whose halves couple by k = 0.5, which moves that
+   resonance to about 31 GHz. The tone at the load falls from 16 to 2.9 mV
+   per side and the worst sample reads 40.7 dB (locktime at typical, ten
+   samples, schematic). This was the first of the three attempts that the
+   row allows, and it met the row. The coupling of 0.5 is an estimate for a
+   two-turn symmetric coil and has no field solution behind it. With k = 0.3
+   the nominal figure falls to 31.6 dB.
+
+6. Drawn and extracted blocks
+-----------------------------
+
+The notes below come from runs of the extracted HBT blocks with the bias and
+trim still on schematic transistors, made with ``signoff sim`` at the corner
+named.
+
+6.1 Tank 9 % low once drawn
+   With the four blocks drawn, code 00 free-ran at 22.55 GHz at typical
+   (band), against about 25.4 GHz on the schematic. The oscillator alone
+   moved from 28.40 to 25.91 GHz (core_osc at typical). Its layout carries
+   each tank node on a Metal2 track in both channels with a Metal3 feed past
+   the row, because the cross-coupling caps sit on the base side, and the
+   extraction gives about 12 fF a side to ground and 3.3 fF between the
+   sides. With the buffer and injection blocks the tank gained about 37 fF a
+   side. The fixed tank cmim was re-centred from 52 fF to about 30 fF.
+
+6.2 Transformer 3 % low once drawn
+   The 16 GHz peak fell from 15.98 to 15.55 GHz at typical and to 15.10 GHz
+   at slow, under the 15.2 GHz limit (xfmr_ac, extracted). C_A and C_B were
+   re-centred from 54 to 49 fF, which gives 15.56, 16.01 and 16.51 GHz at
+   slow, typical and fast.
+
+6.3 Buffer collector loaded by its wiring
+   The collector lines of the drawn buffer carry about 12 fF more than the
+   schematic's estimate, which detuned the collector node and cut the output
+   at slow to 237 mV (band, slow). The collector shunt cmim was re-centred
+   from 50 to 38 fF, so the total shunt stays as designed.
+
+6.4 Injection drive lost to base wiring
+   The drawn injection block has 5 to 7 fF on each base line against the
+   3 fF of the schematic's estimate, which takes about a tenth of the drive
+   that the 25 fF input coupling passes. The coupling is now 29 fF.
+
+6.5 Trim steps after the corner spread narrowed
+   Metal capacitance does not move with the cap and hbt corners, so once
+   drawn the corners moved the free-running frequency by only about -2.8 %
+   and +2.7 %, against -3.3 % and +4.7 % on the schematic. With the old
+   2.4 % to 2.9 % steps the slow corner's two nearest codes lay 1.3 % above
+   and 1.7 % below 24.0 GHz (band, slow), and its output fell to 221 mV at
+   23.7 GHz. Legs of 16 and 31 fF centred slow within 0.1 % and gave 261 mV
+   there but left fast 1.0 % high, and legs of 21 and 42 fF put slow 1.6 %
+   low. Legs of 17.5 and 34 fF with 28 fF of fixed tank capacitance put code
+   00 at slow at 23.99 GHz and code 11 at fast at 24.06 GHz.
+
+6.6 Narrow lock range at the fast corner
+   At fast, 1.26 V and 85 C the core locks only from about -1.5 % to +1.3 %
+   of its free-running frequency (lockrange and band at fast, extracted).
+   The reference is PTAT, so the oscillator runs at 1.33 times its typical
+   current there, while the enhanced 3f current falls to 0.7 times its
+   typical value, because the harmonic content of the class C pairs falls
+   with the drive over VT. A lock range of 2.8 % leaves about 0.1 % for the
+   offset of the nearest trim code. The attempts were:
+
+   1. Re-centring the fixed tank capacitance and the buffer collector shunt.
+      Code 11 free-ran at 24.07 GHz and 23.7 GHz did not lock (band, fast).
+   2. A flatter reference, with half of the delta-Vbe resistor in rsil,
+      whose temperature coefficient is +3100 ppm/K. The reference fell only
+      from 67 to 63 uA at fast and 85 C (bias_dc), so it was not kept.
+      Finer trim steps then centred slow but put fast's nearest code 1.0 %
+      high, with two points unlocked.
+   3. Restoring the injection drive lost to the base wiring (6.4), trim legs
+      sized so that slow and fast each have a code within 0.25 % of
+      24.0 GHz (6.5), and 850 uA rather than 800 uA in the buffer replica,
+      which lifts the slow output at 23.7 GHz from 249 to 266 mV. Every
+      point of the grid then locked at the three corners, but at fast the
+      23.7 GHz point locks with 5.3 degrees of phase error peak to peak,
+      close to the edge. A flatter oscillator bias is the fix that would
+      give this corner margin.

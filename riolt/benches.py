@@ -13,12 +13,14 @@ NOMINAL_CODE = "01"
 BAND_GHZ = [23.7, 23.8, 23.9, 24.0, 24.1, 24.2, 24.3]
 TARGET_GHZ = 24.0
 
+# Lock settles within about 1.2 ns of the input (locktime bench), so a locked
+# run leaves 5 ns to settle before its final 40 input periods.
 FREE_STOP = 10e-9
 FREE_FROM = 6e-9
-LOCK_ON = 3e-9
-LOCK_STOP = 19e-9
+LOCK_ON = 2e-9
+LOCK_STOP = 12e-9
 STRESS_ON = 4e-9
-STRESS_STOP = 16e-9
+STRESS_STOP = 10e-9
 LEAST_SWING = 0.02
 
 BRACKET = 0.20
@@ -63,24 +65,28 @@ def nearest_codes(frequencies):
 # Band: one code over 23.7 to 24.3 GHz
 # ------------------------------------------------------------------------------
 def band(setting):
+    units = setting.units()
+    vectors = unit_vectors(units)
     frequencies = free_running(setting, list(CODES), "band")
     tried = {}
     for code in nearest_codes(frequencies)[:2]:
         runs = [Run(f"band_{code}_{ghz:.1f}".replace(".", "p"), params(code, f_in=ghz * 1e9 / 3),
-                    LOCK_STOP, measure.OUTPUTS + [measure.SUPPLY]) for ghz in BAND_GHZ]
-        results = [measure.output(path, ghz * 1e9 / 3, LOCK_ON, setting.vdd)
-                   for ghz, path in zip(BAND_GHZ, command.simulate_all(setting, runs))]
+                    LOCK_STOP, measure.OUTPUTS + [measure.SUPPLY] + vectors) for ghz in BAND_GHZ]
+        paths = command.simulate_all(setting, runs)
+        results = [measure.output(path, ghz * 1e9 / 3, LOCK_ON, setting.vdd) for ghz, path in zip(BAND_GHZ, paths)]
         for ghz, result in zip(BAND_GHZ, results):
             note(f"code {code} at {ghz:.1f} GHz: {'locked' if result.lock.locked else 'unlocked'}, "
                  f"phase {result.lock.phase_pp_deg:.1f} deg p-p, 3f share {result.lock.power_share:.2f}, "
                  f"{result.amplitude * 1e3:.0f} mV, rejection {result.hrr1_db:.1f} dB")
-        tried[code] = results
+        tried[code] = (results, [(run.name, path) for run, path in zip(runs, paths)])
         if all(result.lock.locked for result in results):
             break
 
-    code = min(tried, key=lambda key: sum(not result.lock.locked for result in tried[key]))
-    results = tried[code]
+    code = min(tried, key=lambda key: sum(not result.lock.locked for result in tried[key][0]))
+    results, paths = tried[code]
     offset = abs(frequencies[code] / 1e9 - TARGET_GHZ) / TARGET_GHZ * 100
+    _, forward = extremes(units, vectors, paths)
+    note(f"highest base-collector forward bias {forward[0]:.3f} V in {forward[1]} during {forward[2]}")
     figure("code", int(code, 2))
     figure("f0_ghz", frequencies[code] / 1e9)
     figure("f0_offset_pct", offset)
@@ -88,6 +94,7 @@ def band(setting):
     figure("hrr1_db", min(result.hrr1_db for result in results))
     figure("amplitude_mv", min(result.amplitude for result in results) * 1e3)
     figure("supply_mw", max(result.power for result in results) * 1e3)
+    figure("vbc_peak_v", forward[0])
 
 
 # ------------------------------------------------------------------------------
@@ -139,10 +146,36 @@ def lockrange(setting):
 # ------------------------------------------------------------------------------
 # Stress: highest Vce of every unit
 # ------------------------------------------------------------------------------
+def unit_vectors(units):
+    """Node voltages that the collector, base and emitter of every unit need."""
+    nodes = sorted({node for unit in units for node in unit.nodes[:3] if node != "0"})
+    return [f"v({node})" for node in nodes]
+
+
+def extremes(units, vectors, paths):
+    """Highest Vce and highest base-collector forward bias over whole runs,
+    each as (volts, unit, run)."""
+    def voltage(waves, node):
+        return 0.0 if node == "0" else waves[f"v({node})"]
+
+    worst = (-np.inf, "", "")
+    forward = (-np.inf, "", "")
+    for name, path in paths:
+        waves = raw.read(path, vectors)
+        for unit in units:
+            collector, base, emitter = unit.nodes[:3]
+            vce = float(np.max(voltage(waves, collector) - voltage(waves, emitter)))
+            vbc = float(np.max(voltage(waves, base) - voltage(waves, collector)))
+            if vce > worst[0]:
+                worst = (vce, unit.path, name)
+            if vbc > forward[0]:
+                forward = (vbc, unit.path, name)
+    return worst, forward
+
+
 def stress(setting):
     units = setting.units()
-    nodes = sorted({node for unit in units for node in unit.nodes[:3] if node != "0"})
-    vectors = [f"v({node})" for node in nodes]
+    vectors = unit_vectors(units)
 
     code = nearest_codes(free_running(setting, list(CODES), "stress"))[0]
     runs = [Run(f"stress_en{en}_{ghz:.1f}".replace(".", "p"),
@@ -151,22 +184,8 @@ def stress(setting):
     # Enhancement switched on with the input already present.
     runs.append(Run("stress_enable", params(code, en0=0, en=1, t_on=1e-9, t_en=STRESS_ON), STRESS_STOP, vectors))
 
-    def voltage(waves, node):
-        return 0.0 if node == "0" else waves[f"v({node})"]
-
-    worst = (-np.inf, "", "")
-    forward = (-np.inf, "", "")
-    for run, path in zip(runs, command.simulate_all(setting, runs)):
-        waves = raw.read(path, vectors)
-        for unit in units:
-            collector, base, emitter = unit.nodes[:3]
-            vce = float(np.max(voltage(waves, collector) - voltage(waves, emitter)))
-            vbc = float(np.max(voltage(waves, base) - voltage(waves, collector)))
-            if vce > worst[0]:
-                worst = (vce, unit.path, run.name)
-            if vbc > forward[0]:
-                forward = (vbc, unit.path, run.name)
-        note(f"{run.name}: highest Vce so far {worst[0]:.3f} V in {worst[1]}")
+    paths = [(run.name, path) for run, path in zip(runs, command.simulate_all(setting, runs))]
+    worst, forward = extremes(units, vectors, paths)
     note(f"code {code}; highest Vce {worst[0]:.3f} V in {worst[1]} during {worst[2]}")
     note(f"highest base-collector forward bias {forward[0]:.3f} V in {forward[1]} during {forward[2]}")
     figure("vce_peak_v", worst[0])

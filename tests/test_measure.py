@@ -8,7 +8,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from riolt import benches, measure
+from riolt import benches, measure, netlist, raw
 
 CASES = Path(__file__).parent / "cases"
 
@@ -53,3 +53,35 @@ def test_free_running_frequency_and_swing(tmp_path):
     phase = np.linspace(0, 2 * np.pi, 100001)
     minus = -0.25 * np.cos(3 * phase) + 0.02 * np.cos(phase)
     assert swing == pytest.approx((minus.max() - minus.min()) / 2, rel=2e-3)
+
+
+# ------------------------------------------------------------------------------
+# Highest Vce and base-collector forward bias over units
+# ------------------------------------------------------------------------------
+def unit_case(folder, swap):
+    deck = (CASES / "two_units.sp").read_text()
+    if swap:
+        deck = deck.replace("vce_one = 1.40  vbc_one = 0.30  vce_two = 1.20  vbc_two = 0.45",
+                            "vce_one = 1.20  vbc_one = 0.45  vce_two = 1.40  vbc_two = 0.30")
+    (folder / "two_units.sp").write_text(deck)
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed, so no raw file can be made")
+    subprocess.run(["ngspice", "-b", "two_units.sp"], cwd=folder, check=True, capture_output=True)
+    return folder / "two_units.raw"
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_extremes_in_both_orders(tmp_path, swap):
+    units = [netlist.Device("xq1", "npn13g2", ["c1", "b1", "e1", "0"], {}),
+             netlist.Device("xq2", "npn13g2", ["c2", "b2", "e2", "0"], {})]
+    vectors = benches.unit_vectors(units)
+    worst, forward = benches.extremes(units, vectors, [("run", unit_case(tmp_path, swap))])
+    assert worst[0] == pytest.approx(1.40, abs=2e-3)
+    assert forward[0] == pytest.approx(0.45, abs=2e-3)
+    assert (worst[1], forward[1]) == (("xq2", "xq1") if swap else ("xq1", "xq2"))
+
+
+def test_extremes_need_every_node(tmp_path):
+    units = [netlist.Device("xq3", "npn13g2", ["c3", "b3", "e3", "0"], {})]
+    with pytest.raises(raw.RawError, match="v\(b3\)"):
+        benches.extremes(units, benches.unit_vectors(units), [("run", unit_case(tmp_path, False))])

@@ -3,6 +3,7 @@
 # ==============================================================================
 from pathlib import Path
 import re
+import tomllib
 
 import pytest
 
@@ -70,6 +71,28 @@ def test_mos_devices_carry_junction_areas(model):
             assert key in params, f"{file}: {name} has no {key}"
 
 
-def test_blocks_carry_wire_loads():
+def drawn_blocks():
+    config = tomllib.loads((ROOT / "signoff/riolt.toml").read_text())
+    return {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+
+
+def test_drawn_blocks_are_known():
+    assert drawn_blocks() == {"riolt_pushpush", "riolt_inject", "riolt_osc", "riolt_buffer"}
+
+
+def test_wire_loads_only_where_not_drawn():
+    # a drawn block takes its wiring from extraction, so an estimate would count it twice
+    drawn = drawn_blocks()
     for path in DESIGN:
-        assert re.search(r"cparasitic", path.read_text(), re.I), f"{path.name} has no wire load"
+        loaded = re.search(r"cparasitic", path.read_text(), re.I) is not None
+        assert loaded != (path.stem in drawn), f"{path.name}: wire loads {'kept' if loaded else 'missing'}"
+
+
+def test_every_cmim_fits_one_device():
+    # rule MIM.g of the kit allows at most 5625 um2, 75 um a side, for one cmim
+    found = list(instances("cap_cmim"))
+    assert found
+    for file, name, params in found:
+        width = float(params["w"].rstrip("u"))
+        length = float(params["l"].rstrip("u"))
+        assert width * length <= 5625 and max(width, length) <= 75, f"{file}: {name} is {width} x {length} um"
