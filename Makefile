@@ -61,7 +61,7 @@ crossings: venv layout
 # ------------------------------------------------------------------------------
 # CPU time of one run of each bench, kept in doc/cpu_table.csv
 # ------------------------------------------------------------------------------
-cputable: venv
+cputable: venv layout
 	$(PYTHON) doc/cpu_table.py
 
 clean:

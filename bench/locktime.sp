@@ -4,7 +4,7 @@
 * ==============================================================================
 .include bench/core.inc
 
-.param f_in = 8e9  t_on = 5n  amp = 0.447
+.param f_in = 8e9  t_on = 2n  amp = 0.447
 .param en0 = 1  en = 1  t_en = 1n
 .param trim1 = 0  trim0 = 1
 .csparam f_in = {f_in}
@@ -16,7 +16,7 @@ vsupply  vdd 0  {vdd}
 
 .control
 save v(loadp) v(loadn) i(vsupply)
-tran 1p 21n 0 1p
+tran 1p 18n 0 1p
 write locktime.raw v(loadp) v(loadn) i(vsupply)
 echo "f_in = $&f_in" > bench.txt
 echo "t_on = $&t_on" >> bench.txt

@@ -12,8 +12,6 @@
 .param fin   = 8e9
 .param amp   = 0.447
 .param en    = 1
-.param swing = 0
-.param phase = 0
 .csparam fin = {fin}
 
 * ------------------------------------------------------------------------------
@@ -80,16 +78,15 @@ xqs4    qc4    sb4    se4    0      npn13G2
 * The oscillator and the tank coil set the DC level of the collectors through
 * the real feed. The 1 nF from each side to ground is a bench short at RF, so
 * the 3f current is read into a short circuit and the oscillator cannot start.
-* The level is that of the resting oscillator, which draws less than a locked
-* one, so the stress runs read Vce a little high.
+* Collector stress is judged on the whole core by the stress bench.
 xosc    tankp  tankn  tf     vbosc  vdd    0      riolt_osc
 xtank   tankp  tankn  tf                          riolt_tank_coil
 cshp    tankp  0      1n
 cshn    tankn  0      1n
 
-* The stress runs add the locked 0.2 V tank swing at 3f across the short.
-btp     tp     tankp  v = -{swing} * cos(3 * 6.283185307 * {fin} * time + {phase} * 3.14159265 / 180) * min(1, time / 100p)
-btn     tn     tankn  v = {swing} * cos(3 * 6.283185307 * {fin} * time + {phase} * 3.14159265 / 180) * min(1, time / 100p)
+* The 3f current is read in series with each collector line.
+vtp     tp     tankp  0
+vtn     tn     tankn  0
 
 .control
 let tstep = 1 / (96 * fin)
@@ -105,9 +102,8 @@ let omega = 2 * pi * fin
 * against the inverse of the one at A, within -180 to 180 degrees.
 foreach state 1 0
   alterparam en = $state
-  alterparam swing = 0
   reset
-  save v(a) v(b) i(btp) i(btn) i(vfeed) v(tankp)
+  save v(a) v(b) i(vtp) i(vtn) i(vfeed) v(tankp)
   save v(vbpp) v(vbinj) v(xpushpush.b1) v(xinject.b1)
   save i(vs1) i(vs2) i(vs3) i(vs4)
   save @n.xbias.xcore.xrdelta.nr1[ibody]
@@ -122,11 +118,11 @@ foreach state 1 0
   let q2 = i(vs2)
   let q3 = i(vs3)
   let q4 = i(vs4)
-  linearize v(a) v(b) i(btp) i(btn) i(vfeed) v(tankp) v(vbpp) v(vbinj) v(xpushpush.b1) v(xinject.b1) q1 q2 q3 q4
+  linearize v(a) v(b) i(vtp) i(vtn) i(vfeed) v(tankp) v(vbpp) v(vbinj) v(xpushpush.b1) v(xinject.b1) q1 q2 q3 q4
   let last = length(time) - 2
   let tw = time[0, last]
-  let icp = -i(btp)[0, last]
-  let icn = -i(btn)[0, last]
+  let icp = -i(vtp)[0, last]
+  let icn = -i(vtn)[0, last]
   let injection = (icp - icn) / 2
   let h3 = 2 * mean(injection * exp(-j(3 * omega * tw)))
   let i3 = mag(h3) * 1e6
@@ -179,48 +175,5 @@ echo "i3_off_ua = $i3off"
 echo "i3_ratio = $&i3ratio"
 echo "i3_phase_on_deg = $phaseon"
 
-* ------------------------------------------------------------------------------
-* Stress runs with the locked tank swing
-* ------------------------------------------------------------------------------
-* The tank voltage falls where the injection current peaks, and the lock
-* phase moves by up to 30 degrees at the band edges.
-set vcemax = 0
-set vbcmax = -1
-foreach state 1 0
-  if $state eq 1
-    set centre = $phaseon
-  else
-    set centre = $phaseoff
-  end
-  foreach offset -30 0 30
-    let tankphase = $centre + $offset
-    alterparam en = $state
-    alterparam swing = 0.2
-    alterparam phase = $&tankphase
-    reset
-    save v(a) v(b) v(tp) v(tn) v(xpushpush.e1) v(xpushpush.e2)
-    save v(xpushpush.b1) v(xpushpush.b2) v(xinject.b1) v(xinject.b2)
-    tran $&tstep 8n 6n 0.5p
-    linearize v(a) v(b) v(tp) v(tn) v(xpushpush.b1) v(xpushpush.b2) v(xpushpush.e1) v(xpushpush.e2) v(xinject.b1) v(xinject.b2)
-    let vce1 = vecmax(v(a) - v(xpushpush.e1))
-    let vce2 = vecmax(v(a) - v(xpushpush.e2))
-    let vce3 = vecmax(v(tp) - v(b))
-    let vce4 = vecmax(v(tn) - v(b))
-    let vce = max(max(vce1, vce2), max(vce3, vce4))
-    let vbc1 = vecmax(v(xpushpush.b1) - v(a))
-    let vbc2 = vecmax(v(xpushpush.b2) - v(a))
-    let vbc3 = vecmax(v(xinject.b1) - v(tp))
-    let vbc4 = vecmax(v(xinject.b2) - v(tn))
-    let vbc = max(max(vbc1, vbc2), max(vbc3, vbc4))
-    if vce gt $vcemax
-      set vcemax = "$&vce"
-    end
-    if vbc gt $vbcmax
-      set vbcmax = "$&vbc"
-    end
-  end
-end
-echo "vce_pairs_v = $vcemax"
-echo "vbc_forward_v = $vbcmax"
 .endc
 .end

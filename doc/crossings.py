@@ -4,8 +4,13 @@
 """Runs each block's shortest bench, and the bench of the saturation row, at
 every corner of crossings/riolt_crossings.toml, and writes doc/crossings.csv
 from the tables that signoff sim leaves. Rows hold as the configuration states
-them; a figure with no row is listed with an empty limit.
+them; a figure with no row is listed with an empty limit. Corners and benches
+named on the command line (--corner, --bench) are run again and replace their
+rows in the table. With --from-runs nothing is run: the table is written again
+from the run folders that earlier runs left under build/crossings.
 """
+import argparse
+from concurrent.futures import ThreadPoolExecutor
 import csv
 from pathlib import Path
 import re
@@ -13,7 +18,7 @@ import subprocess
 import sys
 
 CONFIG = "crossings/riolt_crossings.toml"
-CORNERS = ["slow_hot", "fast_cold", "fast_hot_low", "typ_low_cold", "typ_low_hot",
+CORNERS = ["slow_hot", "fast_cold", "fast_cold_low", "fast_hot_low", "typ_low_cold", "typ_low_hot",
            "typ_high_cold", "typ_high_hot", "passive_slow", "passive_fast"]
 BENCHES = {
     "bias_dc": ["headroom_v", "iref_ua"],
@@ -32,19 +37,34 @@ TABLE = Path("doc/crossings.csv")
 
 def run(bench, corner):
     folder = OUT / f"{bench}_{corner}"
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder), "-j", "4"],
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder), "-j", "1"],
                           capture_output=True, text=True)
     (OUT / f"{bench}_{corner}.log").write_text(done.stdout + done.stderr)
     return done, folder
 
 
-def figures(text, bench, corner):
-    """name = value pairs of the bench's own line for the corner."""
+def reused(bench, corner):
+    """The exit of an earlier run, from the log that run() left; a run with no
+    log counts as failed."""
+    log = OUT / f"{bench}_{corner}.log"
+    code = 0 if log.is_file() and (OUT / f"{bench}_{corner}" / "spec/values.csv").is_file() else 2
+    return subprocess.CompletedProcess([], code, "", "")
+
+
+def figures(folder, bench):
+    """name = value lines that the bench printed, from its run logs, by run:
+    the folder under the bench's own (a corner, or a corner at one
+    temperature). Where a command bench's summary and its decks print one
+    name, the summary, the shallower log, wins."""
     found = {}
-    for line in text.splitlines():
-        if line.startswith(f"{bench} {corner}"):
-            for name, value in re.findall(r"(\w+)=([-+0-9.eE]+|nan|inf)", line.split(":", 1)[1]):
-                found[name] = value
+    top = folder / "spec" / bench
+    logs = sorted(top.rglob("*.log"), key=lambda log: (-len(log.parts), str(log)))
+    for log in logs:
+        where = log.relative_to(top).parts[0]
+        for line in log.read_text(errors="replace").splitlines():
+            match = re.fullmatch(r"\s*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*", line)
+            if match:
+                found.setdefault(match.group(1), {})[where] = match.group(2)
     return found
 
 
@@ -64,30 +84,50 @@ def statuses(folder):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", action="append", choices=CORNERS)
+    parser.add_argument("--bench", action="append", choices=list(BENCHES))
+    parser.add_argument("--from-runs", action="store_true",
+                        help="write the table from the run folders left in build/crossings")
+    args = parser.parse_args()
+    corners = args.corner or CORNERS
+    benches = args.bench or list(BENCHES)
     OUT.mkdir(parents=True, exist_ok=True)
     rows = []
-    for bench, wanted in BENCHES.items():
-        for corner in CORNERS:
-            done, folder = run(bench, corner)
-            if done.returncode != 0:
-                rows.append([bench, corner, "", "", "", "", f"run failed (exit {done.returncode})"])
-                print(f"{bench} {corner}: failed", flush=True)
-                continue
-            printed = figures(done.stdout, bench, corner)
-            judged, values = statuses(folder)
-            for value in values:
-                limit, status = judged.get(value["row"], ("", ""))
-                rows.append([bench, corner, value["row"], value["value"], value["unit"], limit, status])
-            for name in wanted:
-                rows.append([bench, corner, name, printed.get(name, "not printed"), "", "", ""])
-            print(f"{bench} {corner}: done", flush=True)
+    if (args.corner or args.bench) and not args.from_runs:
+        kept = [line for line in TABLE.read_text().splitlines()[2:] if line]
+        rows = [row for row in csv.reader(kept) if not (row[0] in benches and row[1] in corners)]
+
+    jobs = [(bench, corner) for bench in benches for corner in corners]
+    # one corner a worker; a command bench runs its own decks side by side
+    if args.from_runs:
+        results = [(job, reused(*job), OUT / f"{job[0]}_{job[1]}") for job in jobs]
+    else:
+        with ThreadPoolExecutor(max_workers=4) as pool:
+            results = list(pool.map(lambda job: (job, *run(*job)), jobs))
+    for (bench, corner), done, folder in results:
+        # signoff sim exits 1 on a missed row too, so only a run that left no
+        # table of values counts as failed
+        printed = figures(folder, bench)
+        judged, values = statuses(folder)
+        if done.returncode != 0 and not values:
+            rows.append([bench, corner, "", "", "", "", "", f"run failed (exit {done.returncode})"])
+            continue
+        for value in values:
+            limit, status = judged.get(value["row"], ("", ""))
+            rows.append([bench, corner, value["where"], value["row"], value["value"], value["unit"], limit, status])
+        for name in BENCHES[bench]:
+            for where, figure in sorted(printed.get(name, {"": "not printed"}).items()):
+                rows.append([bench, corner, where, name, figure, "", "", ""])
+    order = {bench: i for i, bench in enumerate(BENCHES)}
+    rows.sort(key=lambda row: (order[row[0]], CORNERS.index(row[1])))
 
     with TABLE.open("w", newline="") as table:
         table.write("# generated by doc/crossings.py (make crossings) from signoff sim runs\n")
         writer = csv.writer(table)
-        writer.writerow(["bench", "corner", "row_or_figure", "value", "unit", "limit", "status"])
+        writer.writerow(["bench", "corner", "where", "row_or_figure", "value", "unit", "limit", "status"])
         writer.writerows(rows)
-    failed = [row for row in rows if row[6].startswith("run failed")]
+    failed = [row for row in rows if row[7].startswith("run failed")]
     if failed:
         sys.exit(f"{len(failed)} runs failed; see {OUT}")
 

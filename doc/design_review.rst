@@ -215,6 +215,8 @@ or row that now covers it.
        18 to 31 GHz.
      - Stretch row hrr2_mismatch (bench locktime, ten samples).
    * - The corners had not been crossed.
-     - Each block's shortest bench and the band bench ran at nine crossings
+     - Each block's shortest bench and the band bench ran at ten crossings
        of supply, temperature and process, and passives against transistors.
+       The trim range at slow and 85 C and the buffer's forward bias when
+       cold missed there, and stand on the pending list.
      - make crossings, doc/crossings.csv.

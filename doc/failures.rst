@@ -276,3 +276,28 @@ named.
       23.7 GHz point locks with 5.3 degrees of phase error peak to peak,
       close to the edge. A flatter oscillator bias is the fix that would
       give this corner margin.
+
+7. Crossings
+------------
+
+The notes below come from ``make crossings`` on the extracted blocks. Both
+cases stand on the pending list.
+
+7.1 Trim range short at slow and 85 C
+   At slow process, 1.14 V and 85 C code 00 free-runs at 23.73 GHz, 1.1 %
+   under 24.0 GHz, because the hot devices add capacitance that the slow
+   corner at -40 C does not. The grid points from 24.1 to 24.3 GHz do not
+   lock there, and the output falls to 112 mV at an unlocked point. The
+   trim was sized between slow at -40 C and fast at 85 C, and no code lies
+   above code 00. A wider range upwards (less fixed capacitance with larger
+   legs, or a third leg) is the fix; it was not made, because the fast
+   corner's narrow lock range (6.6) leaves no room to move the codes.
+
+7.2 Buffer base-collector forward bias when cold
+   At 1.14 V and -40 C the buffer's base-collector junction is forward
+   biased by 0.517 V at typical and 0.595 V at fast process, over the 0.5 V
+   of the headroom rule, while the slow corner, where the row runs, gives
+   0.434 V. The faster devices at the same base bias swing the collector
+   lower at its trough. The fix is a lower base bias or a higher collector
+   level in the buffer, traded against the output amplitude at slow; it was
+   not made.

@@ -13,14 +13,16 @@ NOMINAL_CODE = "01"
 BAND_GHZ = [23.7, 23.8, 23.9, 24.0, 24.1, 24.2, 24.3]
 TARGET_GHZ = 24.0
 
-# Lock settles within about 1.2 ns of the input (locktime bench), so a locked
-# run leaves 5 ns to settle before its final 40 input periods.
-FREE_STOP = 10e-9
-FREE_FROM = 6e-9
+# The core swings fully within 1 ns of its operating point, and lock settles
+# within about 1.5 ns of the input (locktime bench). A locked run still leaves
+# 5 ns to settle before its final 40 input periods, because points near the
+# edge of the lock range settle slower.
+FREE_STOP = 5e-9
+FREE_FROM = 2e-9
 LOCK_ON = 2e-9
 LOCK_STOP = 12e-9
-STRESS_ON = 4e-9
-STRESS_STOP = 10e-9
+STRESS_ON = 2e-9
+STRESS_STOP = 8e-9
 LEAST_SWING = 0.02
 
 BRACKET = 0.20

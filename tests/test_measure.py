@@ -13,16 +13,22 @@ from riolt import benches, measure, netlist, raw
 CASES = Path(__file__).parent / "cases"
 
 
-def run_case(folder, swap):
-    deck = (CASES / "two_sides.sp").read_text()
-    if swap:
-        deck = deck.replace("big = 0.30  small = 0.25", "big = 0.25  small = 0.30")
-        deck = deck.replace("lead_big = 0.01  lead_small = 0.02", "lead_big = 0.02  lead_small = 0.01")
-    (folder / "two_sides.sp").write_text(deck)
+def simulate_case(folder, name, swaps):
+    """Run a case deck from tests/cases with some of its values swapped."""
+    deck = (CASES / f"{name}.sp").read_text()
+    for old, new in swaps:
+        deck = deck.replace(old, new)
+    (folder / f"{name}.sp").write_text(deck)
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed, so no raw file can be made")
-    subprocess.run(["ngspice", "-b", "two_sides.sp"], cwd=folder, check=True, capture_output=True)
-    return folder / "two_sides.raw"
+    subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, check=True, capture_output=True)
+    return folder / f"{name}.raw"
+
+
+def run_case(folder, swap):
+    swaps = [("big = 0.30  small = 0.25", "big = 0.25  small = 0.30"),
+             ("lead_big = 0.01  lead_small = 0.02", "lead_big = 0.02  lead_small = 0.01")]
+    return simulate_case(folder, "two_sides", swaps if swap else [])
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -59,15 +65,9 @@ def test_free_running_frequency_and_swing(tmp_path):
 # Highest Vce and base-collector forward bias over units
 # ------------------------------------------------------------------------------
 def unit_case(folder, swap):
-    deck = (CASES / "two_units.sp").read_text()
-    if swap:
-        deck = deck.replace("vce_one = 1.40  vbc_one = 0.30  vce_two = 1.20  vbc_two = 0.45",
-                            "vce_one = 1.20  vbc_one = 0.45  vce_two = 1.40  vbc_two = 0.30")
-    (folder / "two_units.sp").write_text(deck)
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed, so no raw file can be made")
-    subprocess.run(["ngspice", "-b", "two_units.sp"], cwd=folder, check=True, capture_output=True)
-    return folder / "two_units.raw"
+    swaps = [("vce_one = 1.40  vbc_one = 0.30  vce_two = 1.20  vbc_two = 0.45",
+              "vce_one = 1.20  vbc_one = 0.45  vce_two = 1.40  vbc_two = 0.30")]
+    return simulate_case(folder, "two_units", swaps if swap else [])
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -83,5 +83,5 @@ def test_extremes_in_both_orders(tmp_path, swap):
 
 def test_extremes_need_every_node(tmp_path):
     units = [netlist.Device("xq3", "npn13g2", ["c3", "b3", "e3", "0"], {})]
-    with pytest.raises(raw.RawError, match="v\(b3\)"):
+    with pytest.raises(raw.RawError, match=r"v\(b3\)"):
         benches.extremes(units, benches.unit_vectors(units), [("run", unit_case(tmp_path, False))])
