@@ -40,115 +40,196 @@ bank holds.
 | INP, INN | input | 8 GHz reference, 100 ohm differential on-chip termination, AC-coupled to the pairs |
 | OUTP, OUTN | output | 24 GHz, DC-blocked inside, each into 150 ohm AC-coupled |
 | EN | input, CMOS | 1 turns the push-push pair on (enhancement), 0 leaves conventional injection |
-| TRIM1, TRIM0 | input, CMOS | band trim code, 00 highest frequency, 01 nominal, each step about -2.7 % |
+| TRIM1, TRIM0 | input, CMOS | band trim code, 00 highest frequency, each step about -2 % |
 
 ## 3. Results
 
-The table below holds every row of the specification and of the project's own
-configuration, each at its worst corner. Every figure comes from one run of
-`.ci/run` on a clean clone on 2026-12-20 (`signoff run signoff/riolt.toml`,
-SIGNOFF OPEN), on schematic transistors with estimated wire loads. No figure
-is from an extracted layout yet, because the core is not drawn.
+The four HBT blocks (riolt_pushpush, riolt_inject, riolt_osc, riolt_buffer)
+are drawn, and every row whose bench holds one of them simulates their
+extracted netlists (Magic, capacitance only); the Status column says which.
+The bias block and the trim stay on schematic transistors, and the wiring
+between blocks is the top level's estimate, so the sign-off tool calls each
+row "met on the schematic". Every figure comes from one run of `.ci/run` on a
+clean clone with an empty HOME (commit 53a4a2b, 2026-12-21), in which
+`signoff run signoff/riolt.toml` ended SIGNOFF OPEN with only the goal
+model_agreement open, and `signoff run signoff/riolt_core.toml` ended
+SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| lock_typical: phase error p-p at 24.0 GHz | at most 10 deg | 0.14 deg | tt | met, schematic |
-| lock_band: unlocked points of 23.7 to 24.3 GHz, one code a corner | 0 | 0 | tt, slow, fast | met, schematic |
-| lock_width: enhancement on, nominal code | at least 7 % | 10.86 % | tt | met, schematic |
-| enhancement_ratio: width off over on | at most 0.667 | 0.202 (off 2.19 %) | tt | met, schematic |
-| fundamental_rejection: P(3f) - P(f) per side | at least 20 dB | 42.3 dB | slow | met, schematic |
-| output_amplitude: 3f per side into 150 ohm | at least 250 mV | 275 mV | slow | met, schematic |
-| startup: free-running output per side after a 10 ns ramp | at least 100 mV | 155 mV | slow, 1.14 V, 85 C | met, schematic |
-| mismatch_lock_time: 10 fixed-seed samples | at most 10 ns | 1.13 ns | tt, sample 1 | met, schematic |
-| supply_power: locked at 24.0 GHz, 1.2 V, 27 C | at most 30 mW | 10.56 mW | tt | met, schematic |
-| vce_peak: any npn13G2 at 1.26 V | below 1.5 V | 1.443 V | fast, -40 C | met, schematic |
-| hrr2_mismatch (stretch): P(3f) - P(2f) per side | at least 30 dB | 26.6 dB | tt, sample 8 | missed, pending |
+| lock_typical: phase error p-p at 24.0 GHz | at most 10 deg | 0.49 deg | tt | met, extracted HBT blocks |
+| lock_band: unlocked points of 23.7 to 24.3 GHz, one code a corner | 0 | 0 | tt, slow, fast | met, extracted HBT blocks |
+| lock_width: enhancement on, nominal code | at least 7 % | 7.42 % | tt | met, extracted HBT blocks |
+| enhancement_ratio: width off over on | at most 0.667 | 0.042 (off 0.31 %) | tt | met, extracted HBT blocks |
+| fundamental_rejection: P(3f) - P(f) per side | at least 20 dB | 46.6 dB | slow | met, extracted HBT blocks |
+| output_amplitude: 3f per side into 150 ohm | at least 250 mV | 265.9 mV | slow | met, extracted HBT blocks |
+| startup: free-running output per side after a 10 ns ramp | at least 100 mV | 150.5 mV | slow, 1.14 V, 85 C | met, extracted HBT blocks |
+| mismatch_lock_time: 10 fixed-seed samples | at most 10 ns | 1.5 ns | tt, sample 1 | met, extracted HBT blocks |
+| supply_power: locked at 24.0 GHz, 1.2 V, 27 C | at most 30 mW | 10.7 mW | tt | met, extracted HBT blocks |
+| vce_peak: any npn13G2 at 1.26 V | at most 1.5 V | 1.456 V | fast, -40 C | met, extracted HBT blocks |
+| hrr2_mismatch (stretch): P(3f) - P(2f) per side | at least 30 dB | 43.3 dB | tt, sample 6 | met, extracted HBT blocks |
+| bias_slow_ramp: reference after a 10 ms ramp | at least 30 uA | 35.1 uA | slow, -40 C | met, schematic (bias alone) |
+| bias_phase_margin: reference loop | at least 60 deg | 91.4 deg | fast, -40 C | met, schematic (bias alone) |
 | model_lock_width (stretch), goal model_agreement | within 15 % | none | | not built, pending |
-| transformer_peak: A to B transfer peak | 15.2 to 16.8 GHz | 16.79 GHz (15.27 at slow) | fast | met, schematic |
-| transformer_phase: against v(B) = -v(A) at 16 GHz | within 30 deg | -27.4 deg | slow | met, schematic |
-| transformer_modes: distance from 8, 24, 32 GHz | at least 10 % | 30 % | fast | met, schematic |
-| pairs_peak_current: unit driven at 0 dBm | at most 3 mA | 0.92 mA | slow | met, schematic |
-| pairs_enhancement: 3f injection current on over off | at least 1.6 | 2.74 | slow | met, schematic |
-| trim_q: switched trim capacitance at 24 GHz | at least 30 | 45.5 | slow | met, schematic |
-| bias_headroom: supply less highest bias node | at least 0.15 V | 0.187 V | slow, -40 C | met, schematic |
-| bias_slow_ramp: reference after a 10 ms ramp | at least 30 uA | 35.1 uA | slow, -40 C | met, schematic |
-| bias_phase_margin: reference loop | at least 60 deg | 91.4 deg | tt | met, schematic |
-| bias_ring: reference ring after a supply step | at most 1 % | 0 % | every corner | met, schematic |
+| transformer_peak: A to B transfer peak | 15.2 to 16.8 GHz | 16.50 GHz (15.55 at slow) | fast | met, extracted HBT blocks |
+| transformer_phase: against v(B) = -v(A) at 16 GHz | within 30 deg | -13.6 deg | slow | met, extracted HBT blocks |
+| transformer_modes: distance from 8, 24, 32 GHz | at least 10 % | 31.25 % | fast | met, extracted HBT blocks |
+| transformer_driven_phase: 2f at B against -2f at A, both pairs at 0 dBm | within 30 deg | -7.6 deg | slow | met, extracted HBT blocks |
+| pairs_peak_current: unit driven at 0 dBm | at most 3 mA | 1.23 mA | slow | met, extracted HBT blocks |
+| pairs_enhancement: 3f injection current on over off | at least 1.6 | 6.42 | slow | met, extracted HBT blocks |
+| saturation: base-collector forward bias of any npn13G2, locked over the band | at most 0.5 V | 0.434 V | slow | met, extracted HBT blocks |
+| trim_q: switched trim capacitance at 24 GHz | at least 30 | 43.3 | slow | met, schematic (trim alone) |
+| bias_headroom: supply less highest bias node | at least 0.15 V | 0.188 V | slow, -40 C | met, extracted HBT blocks |
+| bias_ring: reference ring after a supply step | at most 1 % | 0 % | tt | met, schematic (bias alone) |
 
-The band bench measures the free-running frequency of every trim code, takes
-the code nearest 24.0 GHz and locks over the grid with it. The codes and
-frequencies it printed in the same run are in the next table. Each offset plus
-1.25 % (2.6 % at most) stays inside the 5.4 % half-width that the lockrange
-bench measured at typical on code 01, and every grid point locked.
+The band bench takes the code nearest 24.0 GHz at each corner and locks over
+the grid with it. The codes and free-running frequencies that the same run
+printed are in the next table.
 
 | Corner | 00 | 01 | 10 | 11 | Code used | Offset from 24.0 GHz |
 |---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 25.02 | 24.35 | 23.68 | 23.11 GHz | 10 | -1.35 % |
-| slow, 1.14 V, -40 C | 24.06 | 23.38 | 22.69 | 22.12 GHz | 00 | +0.25 % |
-| fast, 1.26 V, 85 C | 25.96 | 25.36 | 24.74 | 24.20 GHz | 11 | +0.85 % |
+| tt, 1.2 V, 27 C | 24.71 | 24.20 | 23.67 | 23.23 GHz | 01 | +0.84 % |
+| slow, 1.14 V, -40 C | 23.99 | 23.46 | 22.91 | 22.44 GHz | 00 | -0.02 % |
+| fast, 1.26 V, 85 C | 25.38 | 24.94 | 24.47 | 24.06 GHz | 11 | +0.24 % |
 
-With enhancement on, the core locks from 22.87 to 25.49 GHz at typical on
-code 01, and with it off from 24.01 to 24.54 GHz (lockrange bench, same run).
-The lockrange bench bisects each edge in 7 steps within 20 % of the
-free-running frequency, wider than the 12 % of the plan, because an earlier
-design locked beyond 12 % and the search then reported the bracket instead of
-the edge.
-The locktime bench locked every mismatch sample within 1.13 ns of the input,
-and the startup bench read a reference current of 36.7 uA at -40 C and
-50.9 uA at 85 C, 30 ns after the ramp at slow and 1.14 V.
+Every code used stays within 0.84 % of 24.0 GHz, inside the 2 % that the
+re-centred tank allows. With enhancement on, the core locks from 23.07 to
+24.84 GHz at typical on code 01, and with it off from 24.13 to 24.20 GHz
+(lockrange bench, same run). At fast the 23.7 GHz point locks with 5.3
+degrees of phase error peak to peak, the largest of the grid, because the
+code's free-running frequency lies 1.5 % above it; the margin there is thin.
+The startup bench read a reference current of 36.7 uA at -40 C and 50.6 uA
+at 85 C, 30 ns after the ramp at slow and 1.14 V.
 
-## 4. Set-up
+The four drawn blocks pass DRC with no error and match their schematics in LVS
+(`signoff run signoff/riolt_core.toml`, SIGNOFF PASS in the same run). That
+configuration also holds one row for each block alone on its extracted
+netlist, at the corners of the drawn core, and two planted layout faults.
+
+| Block | Row | Limit | Worst | Area | Extracted wiring |
+|---|---|---|---|---|---|
+| riolt_pushpush | pushpush_peak_current: unit peak at 0 dBm | at most 3 mA | 1.69 mA, slow | 8684 um2 | capacitance |
+| riolt_inject | inject_peak_current: unit peak at 0 dBm | at most 3 mA | 0.51 mA, slow | 6100 um2 | capacitance |
+| riolt_osc | osc_swing: free-running tank swing per side | at least 50 mV | 393 mV, slow | 10300 um2 | capacitance |
+| riolt_buffer | buffer_output: per side into 150 ohm at 23.7 and 24.3 GHz | at least 250 mV | 273.6 mV, slow | 35841 um2 | capacitance |
+
+Each block is simulated alone there on its extracted netlist, with the
+coils and the bias that it needs on schematic, at the drawn core's three
+corners (tt; ss at 1.14 V and -40 C; ff at 1.26 V and 85 C). The planted LVS
+fault (one unit strapped to the other side's collector) and the planted
+swapped unit, which only the centroid test sees, were both caught.
+
+## 4. Layout
+
+`layout/riolt_core.py` draws each block from the kit's fixed npn13G2 cell
+and its cmim, rppd and ptap1 PCells, placed one at a time, and reads every
+device size from the block's schematic. Each pair's four units sit in one row,
+interleaved A B B A with a dummy at each end, the collectors strapped upwards
+and the bases downwards to Metal2 tracks on their own sides of the row. The
+picture below is written by the same script.
+
+![The four drawn blocks](doc/riolt_core.png)
+
+The test `tests/test_centroid.py` traces each unit's base through the metal of
+the built GDS and checks that the two sides of every pair share one centroid
+and that the dummies end the row, because DRC and LVS pass a unit swapped in
+the interleave. The coils and the transformer stay lumped models outside the
+drawn core, and the assembled core (blocks, trim, bias and the wiring between
+them) is not drawn yet.
+
+## 5. Crossings
+
+`make crossings` runs each block's shortest bench and the band bench, which
+holds the saturation row, at the crossings of the ranges
+(`crossings/riolt_crossings.toml`, outside CI) and writes `doc/crossings.csv`.
+Its last run (commit 53a4a2b, 2026-12-21, extracted HBT blocks with bias and
+trim on schematic transistors, 30 minutes on 8 cores and 171 CPU minutes)
+found the following misses, each on the pending list.
+
+| Crossing | Bench | Row | Limit | Figure | Pending item |
+|---|---|---|---|---|---|
+| slow process, 1.14 V, 85 C | band | lock_band | 0 unlocked points | 3 (24.1 to 24.3 GHz; code 00 free-runs at 23.73 GHz) | crossing_slow_hot |
+| slow process, 1.14 V, 85 C | band | output_amplitude | at least 250 mV | 112 mV, at an unlocked point | crossing_slow_hot |
+| typical, 1.14 V, -40 C | band | saturation | at most 0.5 V | 0.517 V, buffer | crossing_saturation |
+| fast process, 1.14 V, -40 C | band | saturation | at most 0.5 V | 0.595 V, buffer | crossing_saturation |
+| fast process, 1.26 V, -40 C | band | saturation | at most 0.5 V | 0.547 V, buffer | crossing_saturation |
+| res and cap at wcs, hbt at bcs, 1.2 V, 27 C | band | saturation | at most 0.5 V | 0.519 V, buffer | crossing_saturation |
+
+Every other row that those benches hold was met at every crossing, on the
+extracted HBT blocks with bias and trim on schematic transistors. The bias
+benches run at -40 and 85 C at every crossing, as their rows ask, so the
+table lists both temperatures for them. The design bench osc_free and the
+drawn core's buffer_drive printed their figures with no row of their own
+there: the free-running tank swing was 110 mV at least (typical, 1.14 V,
+-40 C) and the buffer's output 296 mV at least (slow process, 1.14 V, 85 C).
+
+## 6. Set-up
 
 The project needs these tools on the machine: ngspice, the IHP SG13G2 kit under
-`PDK_ROOT`, Python 3.11 with `venv`, and `signoff`, the sign-off command. The
-Python packages (NumPy, spicelib, Matplotlib, pytest) are installed into
-`build/venv` by the Makefile.
+`PDK_ROOT`, Python 3.11 with `venv`, KLayout's Python module in the Python
+that `PYTHON_EXE` names (default `/opt/eda/bin/python3`), and `signoff`, the
+sign-off command. The Python packages (NumPy, spicelib, Matplotlib, pytest and
+the klayout module) are installed into `build/venv` by the Makefile.
 
 Two commands set the project up and use it:
 
 ```
 make lock24     # main job: locked at 24.0 GHz at the typical corner, prints its figures
-make check      # unit tests, then signoff run on each configuration in signoff/
+make check      # layout, unit tests, then signoff run on each configuration in signoff/
 ```
 
 `make check` is what `.ci/run` calls. `signoff run` ends with one verdict line,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
 stands on the pending list, `signoff/pending`, which the check prints first.
 
-## 5. Runs and CPU time
+## 7. Runs and CPU time
 
 Runs are counted, never timed, so the CI budget follows from this table. The
 run counts are those of the CI run of section 3. The CPU time of a run was
 measured once, by `make cputable` (doc/cpu_table.py, which writes
-doc/cpu_table.csv) on 2026-12-20, at the corner the file names for each bench.
-A run of a command bench is one of its ngspice decks, and the free-running
-runs of band and stress are shorter than their locked ones. That CI run took
-15.7 minutes on 8 cores and 114 CPU minutes, pip and unit tests included.
+doc/cpu_table.csv) on 2026-12-21 on the sources of commit 53a4a2b, with
+extracted blocks, at the corner the file names for each bench. A run of a
+command bench is one of its ngspice decks.
 
 | Bench | Where in CI | ngspice runs in CI | CPU a run (s) | Estimated CPU in CI (min) |
 |---|---|---|---|---|
-| lock24 | tt | 1 | 42.6 | 0.7 |
-| band | tt, slow, fast | 33 | 36.6 | 20.1 |
-| lockrange | tt | 33 | 42.5 | 23.4 |
-| startup | slow at -40 and 85 C | 2 | 73.5 | 2.5 |
-| locktime | tt, 10 samples | 10 | 47.3 | 7.9 |
-| stress | every corner at 1.26 V, -40 and 85 C | 66 | 32.7 | 36.0 |
-| xfmr_ac | every corner | 3 | 3.6 | 0.2 |
-| pairs_driven | every corner | 3 | 30.1 | 1.5 |
-| trim_q | every corner | 3 | 2.2 | 0.1 |
-| bias_dc | slow at -40 and 85 C | 2 | 3.0 | 0.1 |
-| bias_ramp | slow at -40 and 85 C | 2 | 4.4 | 0.1 |
-| bias_loop | every corner | 3 | 2.1 | 0.1 |
-| bias_step | every corner | 3 | 3.2 | 0.2 |
-| all | | 164 | | 93 |
+| lock24 | tt | 1 | 59.8 | 1.0 |
+| band | tt, slow, fast | 33 | 39.5 | 21.7 |
+| lockrange | tt | 33 | 48.4 | 26.6 |
+| startup | slow at -40 and 85 C | 2 | 132.7 | 4.4 |
+| locktime | tt, 10 samples | 10 | 77.3 | 12.9 |
+| stress | every corner at 1.26 V, -40 and 85 C | 66 | 30.5 | 33.5 |
+| xfmr_ac | every corner | 3 | 7.8 | 0.4 |
+| pairs_driven | every corner | 3 | 71.1 | 3.6 |
+| trim_q | every corner | 3 | 2.4 | 0.1 |
+| bias_dc | slow at -40 and 85 C | 2 | 3.8 | 0.1 |
+| bias_ramp | every corner at -40 and 85 C | 6 | 6.2 | 0.6 |
+| bias_loop | every corner at -40 and 85 C | 6 | 1.7 | 0.2 |
+| bias_step | every corner | 3 | 4.5 | 0.2 |
+| fault bias_startup_gate (bias_ramp) | every corner at -40 and 85 C | 6 | 6.2 | 0.6 |
+| core_pushpush (riolt_core) | the drawn core's three corners | 3 | 22.9 | 1.1 |
+| core_inject (riolt_core) | the drawn core's three corners | 3 | 23.8 | 1.2 |
+| core_osc (riolt_core) | the drawn core's three corners | 3 | 53.4 | 2.7 |
+| buffer_drive (riolt_core) | the drawn core's three corners | 3 | 22.9 | 1.1 |
+| all benches | | 189 | | 112.2 |
 
-## 6. Repository
+That CI run (commit 53a4a2b, `.ci/run` on a clean clone with an empty HOME,
+2026-12-21) took 21.6 minutes on 8 cores and 133.2 CPU minutes (131.9 user,
+1.3 system), pip, layout, DRC, LVS, extraction and unit tests included, under
+the 150 CPU minutes of the budget. The per-run figures of the table include
+the extraction of the drawn blocks that each `signoff sim` makes, so the
+estimate of a bench with few runs is high. The design benches osc_free,
+tank_noise and the crossings are not run by CI.
+
+## 8. Repository
 
 | Folder | Contents |
 |---|---|
 | design/ | one block a file, the coils and the top level (riolt.spice) |
+| layout/ | the layout script of the four HBT blocks |
 | bench/ | ngspice testbenches, with top.inc holding the sources and loads of the whole core |
 | riolt/ | the measurement package (lock, lock time, harmonics, power, the command benches) |
-| tests/ | unit tests of the package and of the design rules, inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures and the CPU table generator |
+| tests/ | unit tests, the centroid test, inputs in tests/cases/ and planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the crossing corners, run by make crossings |
+| doc/ | design review, design failures, the crossings table and the CPU table generator |
