@@ -8,25 +8,14 @@
 * Whole core at rest
 * ------------------------------------------------------------------------------
 * The network is loaded by the real pairs, tank, buffer and wiring of the top
-* level, biased by riolt_bias, with enhancement on and the nominal trim code.
+* level with the sources and loads of every transient bench, biased by
+* riolt_bias, with enhancement on, the nominal trim code and the input at rest.
+.param f_in = 8e9  t_on = 1  amp = 0
+.param en0 = 1  en = 1  t_en = 1n
+.param trim1 = 0  trim0 = 1
+
 vdd     vdd    0      {vdd}
-ven     en     0      {vdd}
-vtr1    trim1  0      0
-vtr0    trim0  0      {vdd}
-
-xdut    vdd  0  inp  inn  outp  outn  en  trim1  trim0  riolt
-
-* Input source at rest, 50 ohm per side
-vsp     sp     0      0
-vsn     sn     0      0
-rsp     sp     inp    50
-rsn     sn     inn    50
-
-* Output loads, 2 pF and 150 ohm per side
-clp     outp   loadp  2p
-rlp     loadp  0      150
-cln     outn   loadn  2p
-rln     loadn  0      150
+.include bench/top.inc
 
 * AC current into node A
 ia      0      xdut.a  dc 0  ac 1

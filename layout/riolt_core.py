@@ -2,8 +2,8 @@
 # riolt_core.py -- layout of the four HBT blocks of the tripler
 # ==============================================================================
 # Run with $PYTHON_EXE from the project's root: writes build/gds/CELL.gds for
-# each block and doc/layout.png. Device sizes are read from design/CELL.spice,
-# so the drawing follows the schematic when it is retuned.
+# each block and doc/riolt_core.png. Device sizes are read from
+# design/CELL.spice, so the drawing follows the schematic when it is retuned.
 import os
 from pathlib import Path
 import re
