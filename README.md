@@ -40,7 +40,7 @@ bank holds.
 | INP, INN | input | 8 GHz reference, 100 ohm differential on-chip termination, AC-coupled to the pairs |
 | OUTP, OUTN | output | 24 GHz, DC-blocked inside, each into 150 ohm AC-coupled |
 | EN | input, CMOS | 1 turns the push-push pair on (enhancement), 0 leaves conventional injection |
-| TRIM1, TRIM0 | input, CMOS | band trim code, 00 highest frequency, each step about -2 % |
+| TRIM1, TRIM0 | input, CMOS | band trim code, 00 highest frequency, each step about -2 % (band bench at tt, extracted HBT blocks, section 3) |
 
 ## 3. Results
 
