@@ -4,10 +4,11 @@
 VENV      := build/venv
 PYTHON    := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
+MODEL     := build/model/riolt_ilft.osdi
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv layout lock24 unit centroid signoff check crossings cputable clean
+.PHONY: all venv layout model lock24 unit centroid signoff check crossings lockpower plots cputable clean
 
 all: venv
 
@@ -28,21 +29,30 @@ layout:
 	$(PYTHON_EXE) layout/riolt_core.py
 
 # ------------------------------------------------------------------------------
+# Verilog-A model, compiled for ngspice
+# ------------------------------------------------------------------------------
+$(MODEL): model/riolt_ilft.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+model: $(MODEL)
+
+# ------------------------------------------------------------------------------
 # Main job: locked at 24.0 GHz, typical corner
 # ------------------------------------------------------------------------------
-lock24: venv
+lock24: venv model
 	signoff sim signoff/riolt.toml lock24 --corner tt
 
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
-unit: venv layout
+unit: venv layout model
 	$(PYTHON) -m pytest -q tests
 
 centroid: venv
 	$(PYTHON) -m pytest -q tests/test_centroid.py
 
-signoff: venv layout
+signoff: venv layout model
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -55,13 +65,25 @@ check: unit signoff
 # ------------------------------------------------------------------------------
 # Block benches at the crossings of the ranges, outside CI
 # ------------------------------------------------------------------------------
-crossings: venv layout
+crossings: venv layout model
 	$(PYTHON) doc/crossings.py
+
+# ------------------------------------------------------------------------------
+# Lock range against input power, model and transistors, outside CI
+# ------------------------------------------------------------------------------
+lockpower: venv layout model
+	$(PYTHON) doc/lockpower.py
+
+# ------------------------------------------------------------------------------
+# Datasheet plots from a whole sign-off run and the lock range table
+# ------------------------------------------------------------------------------
+plots: venv
+	$(PYTHON) doc/plots.py
 
 # ------------------------------------------------------------------------------
 # CPU time of one run of each bench, kept in doc/cpu_table.csv
 # ------------------------------------------------------------------------------
-cputable: venv layout
+cputable: venv layout model
 	$(PYTHON) doc/cpu_table.py
 
 clean:

@@ -173,16 +173,23 @@ Section 3 lists the repairs that were made at the same time.
        collector, and a project test traces each unit's base in the GDS and
        checks that the two sides of each pair share one centroid.
      - Faults bias_startup_gate (row bias_slow_ramp), unit_wrong_collector
-       (LVS) and swapped_unit (centroid test). The winding fault is on the
-       pending list with the model.
+       (LVS), swapped_unit (centroid test) and reversed_winding (row
+       transformer_phase, 177 degrees against the 30 allowed, in a run of
+       xfmr_ac at tt on a patched copy). In the same copy the model bench's
+       EN = 1 mixed term moved from 2.95 times the own at 174 degrees to
+       1.06 times at -37 degrees.
    * - 16
      - A model whose injection current is fitted at 8 GHz alone cannot follow
        the lock edges, where the 16 GHz network turns and cuts the mixed term.
      - serious
-     - The model splits the injection into the pair's own term and a mixed
-       term filtered by a second-order section, fitted at three input
-       frequencies.
-     - Not built yet: the model stands on the pending list.
+     - The model splits the injection into the pair's own term, measured
+       with node B held at AC ground, and a mixed term filtered by a
+       second-order section at the transformer's fitted peak and Q, fitted
+       at 7.6, 8.0 and 8.5 GHz. The pair's conductance is a linear term
+       plus a tanh, with its susceptance kept as a capacitance.
+     - Bench model and the goal model_agreement (7.19 % against 7.42 % at
+       tt, 3.1 % apart); lock range at -6, 0 and +3 dBm on transistors
+       against the model's sweep (make lockpower, doc/lock_power_check.csv).
 
 3. Repairs made with the review before drawing
 ----------------------------------------------

@@ -301,3 +301,47 @@ cases stand on the pending list.
    lower at its trough. The fix is a lower base bias or a higher collector
    level in the buffer, traded against the output amplitude at slow; it was
    not made.
+
+8. Behavioural model
+--------------------
+
+The notes below come from the model bench (``python3 -m riolt model``) at
+the typical corner, on the extracted blocks, and from model runs made on its
+fitted parameters.
+
+8.1 Lock 24 % narrow with the tank's loss taken at rest
+   With the tank's loss from the AC bench of the core at rest (1.64 mS), the
+   model free-ran at 393 mV differential against 335 mV on the transistors,
+   and locked over 5.65 % against 7.42 %. The buffer and the trim load the
+   tank more at full swing, and the amplitude hangs on the small difference
+   of the tank's loss and the pair's conductance, so 11 % more loss moves
+   the amplitude by 17 %. A run of the core with 0 V sources in series with
+   the pair showed the pair's describing function in place within 3 %. The
+   loss and the capacitance are now set where the transistors free-run
+   (1.85 mS at typical), and the AC bench keeps the coil and the steps
+   between codes. The width is then 7.19 %.
+
+8.2 Own and mixed terms not told apart
+   A first fit took the pair's own and mixed terms and one common phase
+   from the runs with node B free. It left 38 % rms error at EN = 1 and
+   49 % at EN = 0, and it split the current into two large opposed parts
+   (the mixed term 5.5 times the own at 168 degrees), because at one drive
+   both grow alike and differ only in how the 16 GHz network turns them.
+   The pair's own current is now measured with node B held at AC ground by
+   100 pF, which also fixes the common phase. Each EN state then fits its
+   own odd terms, which take up the part of the mixed current that does not
+   turn with frequency, and its filtered terms. Each point is weighed by the
+   pair's own current there, because at EN = 0 the sum passes near zero
+   (0.22 uA at -4 dBm and 8 GHz).
+
+8.3 Polynomial swinging between the fitted powers
+   With the injection fitted at -10, -4, 0 and +6 dBm only, the fitted 3f
+   current at 8 GHz fell from 358 uA at 0.56 V to 171 uA at 0.70 V of
+   input, and the model's lock range at +4 dBm came out narrower than at
+   0 dBm. The pair's own charge, fitted as c0 v + c2 v^3 with c2 below zero,
+   also turned its incremental capacitance negative above about 1.1 V, and
+   the model ran away to 7 V on the tank at +6 dBm. Four more powers at
+   8 GHz (-7, -2, +2 and +4 dBm) now hold the polynomial between the points,
+   and the pair's capacitance is one value, taken from its describing
+   function at the free-running amplitude. The lock range then rises with
+   power over the whole sweep.

@@ -28,6 +28,13 @@ LEAST_SWING = 0.02
 BRACKET = 0.20
 STEPS = 7
 
+# EMF per side of the 100 ohm differential source at 0 dBm available
+AMP_0DBM = 0.447
+
+
+def amplitude(dbm):
+    return AMP_0DBM * 10 ** (dbm / 20)
+
 
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
@@ -37,7 +44,7 @@ def note(text):
     print(f"note: {text}", flush=True)
 
 
-def params(code, f_in=8e9, amp=0.447, en=1, en0=None, t_on=LOCK_ON, t_en=1e-9):
+def params(code, f_in=8e9, amp=AMP_0DBM, en=1, en0=None, t_on=LOCK_ON, t_en=1e-9):
     trim1, trim0 = CODES[code]
     return {"f_in": f"{f_in:.9g}", "t_on": f"{t_on:.6g}", "amp": amp, "en0": en if en0 is None else en0,
             "en": en, "t_en": f"{t_en:.6g}", "trim1": trim1, "trim0": trim0}
@@ -102,41 +109,50 @@ def band(setting):
 # ------------------------------------------------------------------------------
 # Lock range by bisection, four chains side by side
 # ------------------------------------------------------------------------------
-def _locked(setting, name, f_in, en):
-    path = command.simulate(setting, Run(name, params(NOMINAL_CODE, f_in=f_in, en=en), LOCK_STOP,
+def _locked(setting, name, f_in, en, amp):
+    path = command.simulate(setting, Run(name, params(NOMINAL_CODE, f_in=f_in, en=en, amp=amp), LOCK_STOP,
                                          measure.OUTPUTS + [measure.SUPPLY]))
     return measure.output(path, f_in, LOCK_ON, setting.vdd).lock.locked
 
 
-def _edge(setting, centre, en, side):
-    """Last locked input frequency towards one side, by bisection."""
-    tag = f"range_en{en}_{'high' if side > 0 else 'low'}"
-    if not _locked(setting, f"{tag}_0", centre, en):
-        note(f"EN = {en}: the centre {3 * centre / 1e9:.3f} GHz does not lock")
+def edge(locked, centre, side, tag):
+    """Last input frequency towards one side that locked(name, f_in) finds
+    locked, by bisection from the centre."""
+    if not locked(f"{tag}_0", centre):
+        note(f"{tag}: the centre {3 * centre / 1e9:.3f} GHz does not lock")
         return centre
     inside, outside = centre, centre * (1 + side * BRACKET)
     for step in range(1, STEPS + 1):
         middle = (inside + outside) / 2
-        if _locked(setting, f"{tag}_{step}", middle, en):
+        if locked(f"{tag}_{step}", middle):
             inside = middle
         else:
             outside = middle
     if abs(outside - centre * (1 + side * BRACKET)) < 1e-6 * centre:
-        note(f"EN = {en}: every step locked towards {'high' if side > 0 else 'low'}, the edge lies "
-             f"beyond the bracket")
+        note(f"{tag}: every step locked, the edge lies beyond the bracket")
     return inside
 
 
-def lockrange(setting):
+def _edge(setting, centre, en, side, amp=AMP_0DBM):
+    tag = f"range_en{en}_{'high' if side > 0 else 'low'}"
+    return edge(lambda name, f_in: _locked(setting, name, f_in, en, amp), centre, side, tag)
+
+
+def lockrange(setting, dbm=0.0):
     centre = free_running(setting, [NOMINAL_CODE], "range")[NOMINAL_CODE] / 3
     chains = [(1, +1), (1, -1), (0, +1), (0, -1)]
+    amp = amplitude(dbm)
+    if dbm != 0:
+        note(f"input {dbm:+g} dBm available, {amp * 1e3:.0f} mV source EMF per side")
     with ThreadPoolExecutor(max_workers=len(chains)) as pool:
-        edges = list(pool.map(lambda chain: _edge(setting, centre, *chain), chains))
+        edges = list(pool.map(lambda chain: _edge(setting, centre, *chain, amp=amp), chains))
 
     widths = {}
     for en, (high, low) in ((1, edges[0:2]), (0, edges[2:4])):
         widths[en] = (high - low) / ((high + low) / 2) * 100
         note(f"EN = {en}: locks from {3 * low / 1e9:.3f} to {3 * high / 1e9:.3f} GHz")
+        figure(f"low_en{en}_ghz", 3 * low / 1e9)
+        figure(f"high_en{en}_ghz", 3 * high / 1e9)
     figure("f0_ghz", 3 * centre / 1e9)
     figure("width_pct", widths[1])
     figure("width_off_pct", widths[0])

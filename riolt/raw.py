@@ -59,8 +59,9 @@ def _header(path):
     return fields, variables, points
 
 
-def read(path, names):
-    """Axis and the named traces of the first plot, all as float arrays."""
+def read(path, names, keep_complex=False):
+    """Axis and the named traces of the first plot, as float arrays, or as
+    complex ones for an AC plot with keep_complex."""
     path = Path(path)
     if not path.is_file():
         raise RawError(f"{path}: no such raw file")
@@ -70,10 +71,18 @@ def read(path, names):
 
     try:
         raw = RawRead(str(path), verbose=False)
+        present = {trace.lower(): trace for trace in raw.get_trace_names()}
         traces = {}
         for name in names:
-            wave = raw.get_trace(name).get_wave()
-            traces[name.lower()] = np.real(np.asarray(wave)).astype(float)
+            # ngspice keeps a vector's kind in its name, as v(x) or i(x),
+            # when a let copies a node voltage or a current
+            found = [present[key] for key in (name.lower(), f"v({name.lower()})", f"i({name.lower()})")
+                     if key in present]
+            if not found:
+                raise RawError(f"{path}: no trace {name}; the file holds {sorted(present)}")
+            wave = raw.get_trace(found[0]).get_wave()
+            wave = np.asarray(wave)
+            traces[name.lower()] = wave.astype(complex) if keep_complex else np.real(wave).astype(float)
         axis = np.asarray(raw.get_axis(), dtype=complex if "complex" in fields["Flags"] else float)
     except RawError:
         raise
