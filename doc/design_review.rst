@@ -176,8 +176,9 @@ Section 3 lists the repairs that were made at the same time.
        (LVS), swapped_unit (centroid test) and reversed_winding (row
        transformer_phase, 177 degrees against the 30 allowed, in a run of
        xfmr_ac at tt on a patched copy). In the same copy the model bench's
-       EN = 1 mixed term moved from 2.95 times the own at 174 degrees to
-       1.06 times at -37 degrees.
+       EN = 1 mixed term moved from 2.96 times the own at 175 degrees to
+       1.00 times at -30 degrees, and the model's lock width from 7.19 % to
+       4.85 %.
    * - 16
      - A model whose injection current is fitted at 8 GHz alone cannot follow
        the lock edges, where the 16 GHz network turns and cuts the mixed term.

@@ -18,13 +18,13 @@ TANK_FIT_HZ   = (22e9, 26e9)
 XFMR_HZ       = (8e9, 28e9, 401)
 DF_HZ         = 24e9
 DF_SIDE_MV    = [10, 15, 22, 33, 50, 70, 100, 140, 180, 220, 260, 300]
-DF_STOP       = 3e-9
+DF_STOP       = 2e-9
 DF_FINAL      = 24
 INJECT_GHZ    = [7.6, 8.0, 8.5]
 INJECT_DBM    = [-10, -4, 0, 6]
 INJECT_8G_DBM = [-7, -2, 2, 4]
-INJECT_STOP   = 2.5e-9
-INJECT_FINAL  = 12
+INJECT_STOP   = 2e-9
+INJECT_FINAL  = 8
 SWEEP_DBM     = [-10, -8, -6, -4, -2, 0, 2, 3, 4, 6]
 
 KICK       = "ikick  tp  tn  pwl(0 0 10p 20u 20p 0)"
@@ -138,7 +138,7 @@ def osc_df_deck(setting, side_mv):
     """The pair driven at 24 GHz, for its describing function."""
     name = f"osc_df_{side_mv}mv"
     control = f"""save v(tp) v(tn) i(vtp) i(vtn)
-tran 0.5p {DF_STOP:g} 0 0.5p
+tran 1p {DF_STOP:g} 0 1p
 let v = v(tp) - v(tn)
 let idrive = (i(vtn) - i(vtp)) / 2
 write {name}.raw v idrive"""
@@ -333,14 +333,15 @@ def fit_own(points, f_mix, q_mix):
     return {"a1": float(a1), **dict(zip(OWN, map(float, solution)))}, turn, rms
 
 
-def fit_state(points, own_points, turn, f_mix, q_mix):
+def fit_state(points, own_sizes, turn, f_mix, q_mix):
     """Every coefficient of one EN state from its runs with node B free. The
     odd terms take up the part of the mixed current that does not turn with
-    frequency. Each point is weighed by the pair's own current there, which
-    grows smoothly with drive, where the sum can pass near zero."""
+    frequency. Each point is weighed by the pair's own current at its drive
+    (own_sizes), which grows smoothly with drive, where the sum can pass near
+    zero."""
     currents = referred(points) * np.exp(1j * turn)
     columns = np.array([injection_terms(abs(v1), f_in, f_mix, q_mix) for f_in, v1, _, _ in points])
-    weights = 1 / np.abs(referred(own_points))
+    weights = 1 / np.asarray(own_sizes)
     solution, rms = weighted_fit(columns, currents, weights)
     return dict(zip(OWN + MIXED, map(float, solution))), rms
 
@@ -423,10 +424,13 @@ def fit(setting):
     decks = list(tank.values()) + [xfmr_deck(setting), osc_ac_deck(setting), free_deck(setting)]
     decks += [osc_df_deck(setting, side) for side in DF_SIDE_MV]
     # three frequencies at four powers, and more powers at 8 GHz, which keep
-    # the polynomial from swinging between the powers of the sweep
+    # the polynomial from swinging between the powers of the sweep; the
+    # pair's own current turns by about 3 degrees from 7.6 to 8.5 GHz, so it
+    # is run at 8 GHz alone
     grid = [(ghz, dbm) for ghz in INJECT_GHZ for dbm in INJECT_DBM] + [(8.0, dbm) for dbm in INJECT_8G_DBM]
+    own_grid = [(8.0, dbm) for dbm in sorted(set(INJECT_DBM + INJECT_8G_DBM))]
     inject = {en: [inject_deck(setting, ghz, dbm, en) for ghz, dbm in grid] for en in (1, 0)}
-    inject["own"] = [inject_deck(setting, ghz, dbm, 1, own=True) for ghz, dbm in grid]
+    inject["own"] = [inject_deck(setting, ghz, dbm, 1, own=True) for ghz, dbm in own_grid]
     decks += [deck for group in inject.values() for deck in group]
     paths = dict(zip([deck.name for deck in decks], command.simulate_all(setting, decks)))
 
@@ -463,19 +467,20 @@ def fit(setting):
     points = {}
     for group, group_decks in inject.items():
         points[group] = []
-        for (ghz, dbm), deck in zip(grid, group_decks):
+        for (ghz, dbm), deck in zip(own_grid if group == "own" else grid, group_decks):
             found = final_phasors(paths[deck.name], ["vin", INJECT], ghz * 1e9, INJECT_FINAL, (1, 3))
             points[group].append((ghz * 1e9, found["vin"][1], found[INJECT][1], found[INJECT][3]))
     nominal = grid.index((8.0, 0))
 
     own, turn, own_rms = fit_own(points["own"], f_mix, q_mix)
+    own_size = dict(zip([dbm for _, dbm in own_grid], np.abs(referred(points["own"]))))
     figure("inject_own_fit_rms_pct", own_rms * 100)
     report["turn_deg"] = float(np.degrees(turn))
     for group, group_points in points.items():
         report[f"inject_{group}"] = [[f / 1e9, abs(v1), abs(i3), float(np.degrees(np.angle(i3 * np.exp(-3j * np.angle(v1)))))]
                                      for f, v1, _, i3 in group_points]
     for en in (1, 0):
-        coefficients, rms = fit_state(points[en], points["own"], turn, f_mix, q_mix)
+        coefficients, rms = fit_state(points[en], [own_size[dbm] for _, dbm in grid], turn, f_mix, q_mix)
         coefficients["a1"] = own["a1"]
         prefix = "on" if en else "off"
         fits.update({f"{prefix}_{key}": value for key, value in coefficients.items()})

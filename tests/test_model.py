@@ -224,7 +224,7 @@ def test_fit_own_and_fit_state_recover_known_coefficients():
     assert fits == pytest.approx({"a1": 1.5e-3, **own}, rel=1e-6)
 
     points = synthetic_points({**own, **mixed}, 1.5e-3, turn, rng)
-    fits, rms = model.fit_state(points, own_points, found_turn, F_MIX, Q_MIX)
+    fits, rms = model.fit_state(points, np.abs(model.referred(own_points)), found_turn, F_MIX, Q_MIX)
     assert rms < 1e-9
     assert fits == pytest.approx({**own, **mixed}, rel=1e-5)
 
