@@ -77,8 +77,9 @@ lockpower: venv layout model
 # ------------------------------------------------------------------------------
 # Datasheet plots from a whole sign-off run and the lock range table
 # ------------------------------------------------------------------------------
+# RUN names the sign-off run in the plots' footers, e.g. RUN="commit 13bcda9"
 plots: venv
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py --run-name "$(RUN)"
 
 # ------------------------------------------------------------------------------
 # CPU time of one run of each bench, kept in doc/cpu_table.csv

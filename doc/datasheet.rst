@@ -81,8 +81,9 @@ The ports of the IP are listed in the table below.
 3. Operating conditions
 -----------------------
 
-The IP is specified over the conditions below. The three corners in the
-second table are those at which every row of Section 4 is run.
+The IP is specified over the conditions below. The corners in the second
+table are those of the sign-off runs, and Section 4 names the corners of
+each row.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +97,7 @@ second table are those at which every row of Section 4 is run.
      - 1.14 V
      - 1.2 V
      - 1.26 V
-   * - Junction temperature
+   * - Temperature
      - -40 C
      - 27 C
      - 85 C
@@ -350,11 +351,14 @@ The lock range grows steeply with the reference power, because the class C
 push-push pair's second harmonic and the injection pair's third harmonic
 both rise faster than the drive. The table below gives the lock width at
 the typical corner, nominal code 01, from the Verilog-A model's sweep and
-from the transistors at three powers. The model's sweep is ``make
+from the transistors at three powers, where an empty cell was not run. The
+model's sweep is ``make
 lockpower`` (doc/lockpower.py, which writes doc/lock_power.csv and
 doc/lock_power_check.csv) with the model fitted at each corner, and the
 transistor points are the lockrange bench at -6, 0 and +3 dBm on the
-extracted HBT blocks, all run on the sources of commit 13bcda9.
+extracted HBT blocks (and at 0 dBm at slow and fast). The model was run on
+the sources of commit f114a37, and the transistors on the same circuit,
+whose design, layout and benches are unchanged since commit 60eb6e5.
 
 .. list-table::
    :header-rows: 1
@@ -415,15 +419,17 @@ A lock width is measured by bisection from the free-running frequency, with
 a run called locked when the phase of the 3f tone moves by at most 10 degrees
 peak to peak over the last 40 input periods of a 12 ns run. Below about
 0.3 % the lock does not settle within that window from an arbitrary starting
-phase, so such widths read as no lock on the model and as a few hundredths
-of a percent on the transistors. At 0 dBm the model is 3.1 % narrower than
-the transistors with enhancement on, and at +3 dBm 16 % narrower. The model
-at the slow and fast corners gives 17.0 % and 2.81 % at 0 dBm. The bisection
-searches 20 % either side of the centre, so a width near 40 % (slow, +3 dBm
-and above) means that the edge lies beyond the search.
+phase, so such narrow ranges depend on the phase at which the reference
+arrives: the model reads no lock at -6 dBm, and the transistors, whose
+oscillator starts from noise, read 0.16 %. At 0 dBm the model is 3.1 % narrower than
+the transistors with enhancement on, and at +3 dBm 16 % narrower. At 0 dBm
+the model gives 17.0 % at slow and 2.81 % at fast, against 21.9 % and
+2.35 % on the transistors (lockrange at those corners, same command). The
+bisection searches 20 % either side of the centre, so a width near 40 %
+(slow, +3 dBm and above) means that the edge lies beyond the search.
 
 .. image:: lock_power.png
-   :alt: Lock range against reference power, model at three corners and transistors at tt
+   :alt: Lock range against reference power, model and transistors at three corners
 
 6. Trim codes and band coverage
 -------------------------------
@@ -535,7 +541,7 @@ sits on the tank, and every highest forward bias in the buffer.
      - Code
      - Highest Vce
      - Highest Vbc
-     - Run
+     - Run of the highest Vce
    * - tt, -40 C
      - 10
      - 1.451 V
@@ -590,9 +596,12 @@ written by the same script.
    :alt: The four drawn blocks of the core
 
 The blocks and their checks are listed below, from ``signoff run
-signoff/riolt_core.toml`` (DRC, LVS and extraction by the sign-off tool,
-capacitance only). Each block also has one row of its own on its extracted
-netlist, at the drawn core's three corners.
+signoff/riolt_core.toml`` on commit f114a37, which ended SIGNOFF PASS (DRC,
+LVS and extraction by the sign-off tool, capacitance only). Each block also
+has one row of its own on its extracted netlist, at the drawn core's three
+corners (tt; ss at 1.14 V and -40 C; ff at 1.26 V and 85 C), and the two
+planted layout faults (one unit strapped to the other side's collector, and
+one swapped unit that only the centroid test sees) were caught.
 
 .. list-table::
    :header-rows: 1
@@ -607,23 +616,23 @@ netlist, at the drawn core's three corners.
      - 8684 um2
      - clean
      - match
-     - unit peak current at 0 dBm, at most 3 mA (PUSHPUSH)
+     - unit peak current at 0 dBm, at most 3 mA (1.69 mA, slow)
    * - riolt_inject
      - 6100 um2
      - clean
      - match
-     - unit peak current at 0 dBm, at most 3 mA (INJECT)
+     - unit peak current at 0 dBm, at most 3 mA (0.51 mA, slow)
    * - riolt_osc
      - 10300 um2
      - clean
      - match
-     - free-running tank swing per side, at least 50 mV (OSC)
+     - free-running tank swing per side, at least 50 mV (393 mV, slow)
    * - riolt_buffer
      - 35841 um2
      - clean
      - match
      - output per side into 150 ohm at 23.7 and 24.3 GHz, at least 250 mV
-       (BUFFER)
+       (274 mV, slow)
 
 Every row of Section 4 whose bench holds one of these blocks simulates its
 extracted netlist. The coils and the transformer stay lumped models outside
@@ -669,22 +678,22 @@ extracted HBT blocks:
   with its coupling caps and its bias from riolt_bias, its tank nodes driven
   at 24 GHz from 10 to 300 mV per side through 0 ohm, the fundamental of the
   current taken by coherent DFT. The fit is a linear term plus a tanh, and
-  the small-signal end agrees with an AC run within 0.4 % at tt. The
-  imaginary part is kept as one capacitance, at the transistors'
-  free-running amplitude.
+  the small-signal end agrees with an AC run within 0.9 % at the three
+  corners. The imaginary part is kept as one capacitance, at the
+  transistors' free-running amplitude.
 - The tank's loss and capacitance are set where the transistors free-run,
   where the pair and the tank cancel, because the buffer and the trim load
-  the tank more at full swing than at rest (doc/failures.rst, note 8.1).
+  the tank more at full swing than at rest (Design failures, note 8.1).
 - The injection current is the short-circuit current into the tank, held
   by a 0 V source, of the whole core driven at 7.6, 8.0 and 8.5 GHz from
   -10 to +6 dBm with the transformer and the push-push pair in place. The
-  pair's own terms come from the same runs with node B held at AC ground,
+  pair's own terms come from runs at 8 GHz with node B held at AC ground,
   and the band-pass section sits at the peak and Q of the transformer's
   transfer from node A to node B.
 
 The fitted values at the three corners are listed in the next table, from
-``make lockpower`` on commit 13bcda9. The model cards of the three corners,
-generated by the same command, are model/riolt_ilft_tt.model,
+``make lockpower`` on the sources of commit f114a37. The model cards of the
+three corners, generated by the same command, are model/riolt_ilft_tt.model,
 model/riolt_ilft_slow.model and model/riolt_ilft_fast.model.
 
 .. list-table::
@@ -704,28 +713,28 @@ model/riolt_ilft_slow.model and model/riolt_ilft_fast.model.
      - 49.5
      - 44.6
    * - Tank loss at rest / at full swing (mS)
-     - 1.64 / 1.85
-     - 1.66 / 1.91
-     - 1.61 / 1.80
+     - 1.64 / 1.84
+     - 1.66 / 1.90
+     - 1.61 / 1.78
    * - Pair g_lin, g0, I_sat (mS, mS, uA)
-     - -0.65, 3.24, 328
-     - -0.61, 2.75, 213
-     - -0.70, 3.74, 455
+     - -0.64, 3.25, 329
+     - -0.59, 2.75, 214
+     - -0.69, 3.75, 456
    * - Pair capacitance C_osc (fF)
-     - 38.7
-     - 41.7
-     - 35.1
+     - 38.9
+     - 41.9
+     - 35.3
    * - Transformer mode f_mix, Q_mix
      - 16.15 GHz, 2.85
      - 15.68 GHz, 2.95
      - 16.67 GHz, 2.78
    * - 3f current at 8 GHz, 0 dBm, EN = 1 / EN = 0 (uA)
-     - 229 / 24.1
-     - 348 / 52.7
+     - 230 / 24.1
+     - 349 / 52.7
      - 152 / 15.7
    * - EN = 1 mixed term against the own term at 8 GHz, 0 dBm
-     - 2.94 at 175 deg
-     - 3.07 at 173 deg
+     - 2.96 at 175 deg
+     - 3.10 at 173 deg
      - 2.89 at 177 deg
    * - Injection fit error, rms of own size, EN = 1 / EN = 0
      - 10.6 % / 1.5 %
@@ -743,6 +752,10 @@ model/riolt_ilft_slow.model and model/riolt_ilft_fast.model.
      - 7.19 %
      - 17.0 %
      - 2.81 %
+   * - Lock width at 0 dBm, EN = 1, transistors
+     - 7.42 %
+     - 21.9 %
+     - 2.35 %
 
 The linear term g_lin came out negative at every corner. The pair's
 negative conductance falls more slowly with amplitude than a tanh alone
@@ -753,15 +766,15 @@ injection current over -10 to +6 dBm at 7.6 to 8.5 GHz, where it was fitted.
 
 The goal model_agreement asks the model's lock width at 0 dBm, fitted at
 the typical corner, to lie within 15 % of the transistors'. In the sign-off
-run of Section 4 the model gave MODELWIDTH against the transistors'
-7.42 %, which is MODELAGREE apart.
+run of Section 4 the model gave 7.19 % against the transistors'
+7.42 %, which is 3.1 % apart.
 
 The planted fault reversed_winding winds L_S the other way. In a patched
 copy the xfmr_ac bench read a transfer phase of 177 degrees, against the
 30 degrees that row transformer_phase allows, and the model bench's EN = 1
 mixed term moved from 2.96 times the own term at 175 degrees to 1.00 times
-at -30 degrees (both at tt, ``signoff sim`` on commit 13bcda9 with the model
-bench of this datasheet). The sum at 8 GHz and 0 dBm stayed near 227 uA,
+at -30 degrees (both at tt, ``signoff sim`` on the sources of commit
+f114a37). The sum at 8 GHz and 0 dBm stayed near 227 uA,
 because the pair's own emitter current also feeds node B, but its turn with
 frequency changed, and the model's lock width fell from 7.19 % to 4.85 %.
 
@@ -811,8 +824,9 @@ where the text says that it is only a note.
      - Device stress and the output rows were not run above 0 dBm. The lock
        range was, in Section 5.
      - note only
-   * - Model against transistors at slow and fast
-     - The model's lock width was fitted and run at slow and fast, but the
-       transistors' lock range runs at the typical corner only, as its row
-       asks, so no comparison was made there.
+   * - Model at slow and fast
+     - The goal holds the model to the transistors at typical only. At
+       slow the model's lock width at 0 dBm is 22 % narrower (17.0 % against
+       21.9 %) and at fast 20 % wider (2.81 % against 2.35 %), where its
+       injection fit leaves 22 % and 5 % rms error.
      - note only

@@ -318,7 +318,7 @@ fitted parameters.
    the amplitude by 17 %. A run of the core with 0 V sources in series with
    the pair showed the pair's describing function in place within 3 %. The
    loss and the capacitance are now set where the transistors free-run
-   (1.85 mS at typical), and the AC bench keeps the coil and the steps
+   (1.84 mS at typical), and the AC bench keeps the coil and the steps
    between codes. The width is then 7.19 %.
 
 8.2 Own and mixed terms not told apart

@@ -11,6 +11,14 @@ cmim trim, and a common-emitter LC buffer drives 150 ohm per side. The RF path
 uses npn13G2 and the bias and switches use sg13_lv MOS. The supply is 1.14 to
 1.26 V and the temperature -40 to 85 C.
 
+EN and TRIM are static pins, held by the host and buffered inside by
+transistor-level inverters. The IP has no other logic, so no logic
+testbench, gate-level flow or logic fault applies to it.
+
+The datasheet is doc/datasheet.rst. A Verilog-A model of the tripler,
+model/riolt_ilft.va, is fitted to the transistors at each corner and gives
+the lock range against input power (section 5).
+
 ## 1. Block diagram
 
 ```
@@ -49,11 +57,12 @@ are drawn, and every row whose bench holds one of them simulates their
 extracted netlists (Magic, capacitance only); the Status column says which.
 The bias block and the trim stay on schematic transistors, and the wiring
 between blocks is the top level's estimate, so the sign-off tool calls each
-row "met on the schematic". Every figure comes from one run of `.ci/run` on a
-clean clone with an empty HOME (commit 53a4a2b, 2026-12-21), in which
-`signoff run signoff/riolt.toml` ended SIGNOFF OPEN with only the goal
-model_agreement open, and `signoff run signoff/riolt_core.toml` ended
-SIGNOFF PASS.
+row "met on the schematic". Every figure comes from one run of `signoff run
+signoff/riolt.toml --release` on commit 13bcda9 (2026-12-21), which ended
+SIGNOFF PASS: every row, the goal model_agreement and both planted circuit
+faults passed, and no item of the configuration was open. The circuit is the
+one that the CI run of commit 60eb6e5 signed off, and every figure that the
+two runs share is the same.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -70,7 +79,7 @@ SIGNOFF PASS.
 | hrr2_mismatch (stretch): P(3f) - P(2f) per side | at least 30 dB | 43.3 dB | tt, sample 6 | met, extracted HBT blocks |
 | bias_slow_ramp: reference after a 10 ms ramp | at least 30 uA | 35.1 uA | slow, -40 C | met, schematic (bias alone) |
 | bias_phase_margin: reference loop | at least 60 deg | 91.4 deg | fast, -40 C | met, schematic (bias alone) |
-| model_lock_width (stretch), goal model_agreement | within 15 % | none | | not built, pending |
+| model_lock_width (stretch): Verilog-A model at 0 dBm | goal model_agreement: within 15 % of lock_width | 7.19 %, 3.1 % from 7.42 % | tt | met, model fitted on extracted HBT blocks |
 | transformer_peak: A to B transfer peak | 15.2 to 16.8 GHz | 16.50 GHz (15.55 at slow) | fast | met, extracted HBT blocks |
 | transformer_phase: against v(B) = -v(A) at 16 GHz | within 30 deg | -13.6 deg | slow | met, extracted HBT blocks |
 | transformer_modes: distance from 8, 24, 32 GHz | at least 10 % | 31.25 % | fast | met, extracted HBT blocks |
@@ -102,7 +111,7 @@ The startup bench read a reference current of 36.7 uA at -40 C and 50.6 uA
 at 85 C, 30 ns after the ramp at slow and 1.14 V.
 
 The four drawn blocks pass DRC with no error and match their schematics in LVS
-(`signoff run signoff/riolt_core.toml`, SIGNOFF PASS in the same run). That
+(`signoff run signoff/riolt_core.toml` on commit f114a37, SIGNOFF PASS). That
 configuration also holds one row for each block alone on its extracted
 netlist, at the corners of the drawn core, and two planted layout faults.
 
@@ -118,6 +127,15 @@ coils and the bias that it needs on schematic, at the drawn core's three
 corners (tt; ss at 1.14 V and -40 C; ff at 1.26 V and 85 C). The planted LVS
 fault (one unit strapped to the other side's collector) and the planted
 swapped unit, which only the centroid test sees, were both caught.
+
+The release run left no item of its configuration open. The project's own
+list of open items, `signoff/pending`, which CI prints, still holds three
+rows: assembled_core (the bias, the trim and the wiring between blocks are
+not drawn), crossing_slow_hot (code 00 free-runs at 23.73 GHz at slow,
+1.14 V and 85 C, so 24.1 to 24.3 GHz do not lock there) and
+crossing_saturation (the buffer's base-collector junction reaches 0.517 to
+0.595 V at 1.14 V and -40 C at typical and fast process). Each is described
+with its figure in the datasheet, section 12.
 
 ## 4. Layout
 
@@ -137,7 +155,48 @@ the interleave. The coils and the transformer stay lumped models outside the
 drawn core, and the assembled core (blocks, trim, bias and the wiring between
 them) is not drawn yet.
 
-## 5. Crossings
+## 5. Model and lock range against input power
+
+`model/riolt_ilft.va` is a parallel tank with the oscillator pair as a
+linear term plus a tanh conductance, and an injection current made of odd
+powers of the reference and of the reference mixed with its square, its
+fourth and its sixth power through a second-order section at the 16 GHz
+mode, with one coefficient set for each EN state. Every construct is
+continuous-time, so OpenVAF compiles it (`make model`). The bench model
+(`python3 -m riolt model`) fits every parameter at the corner being run from
+AC, describing-function and short-circuit runs of the extracted blocks, and
+then finds the model's lock width at 0 dBm by the transistors' own
+bisection and lock measure. The datasheet (section 11) gives the equations,
+the fits and their errors.
+
+| Corner | Model at 0 dBm, EN = 1 | Transistors at 0 dBm, EN = 1 | Run |
+|---|---|---|---|
+| tt | 7.19 % | 7.42 % | sign-off run of section 3 |
+| slow | 17.0 % | 21.9 % | make lockpower |
+| fast | 2.81 % | 2.35 % | make lockpower |
+
+The goal model_agreement holds the model to the transistors at typical
+only. At slow the model is 22 % narrower and at fast 20 % wider, where its
+injection fit leaves 22 % and 5 % rms error.
+
+`make lockpower` (outside CI) sweeps the model's lock range from -10 to
++6 dBm at the three corners in both EN states, runs the transistors' lock
+range at -6, 0 and +3 dBm at typical and at 0 dBm at slow and fast, and
+writes `doc/lock_power.csv`, `doc/lock_power_check.csv` and the model cards
+`model/riolt_ilft_{tt,slow,fast}.model`. Its model runs were made on the
+sources of commit f114a37, and its transistor runs on the same circuit, whose
+design, layout and benches are unchanged since commit 60eb6e5. At typical the model gives 7.19 % at 0 dBm and 20.5 % at
++3 dBm, against 7.42 % and 24.5 % on the transistors. At -6 dBm the
+transistors lock over 0.16 % and the model does not settle into lock in the
+bench's window.
+
+The planted fault reversed_winding winds the transformer's source coil the
+other way. The row transformer_phase catches it (177 degrees at tt), and in
+a patched copy the model bench's EN = 1 mixed term moved from 2.96 times the
+pair's own term at 175 degrees to 1.00 times at -30 degrees, and the model's
+lock width from 7.19 % to 4.85 % (`signoff sim` at tt, on commit f114a37).
+
+## 6. Crossings
 
 `make crossings` runs each block's shortest bench and the band bench, which
 holds the saturation row, at the crossings of the ranges
@@ -163,11 +222,12 @@ drawn core's buffer_drive printed their figures with no row of their own
 there: the free-running tank swing was 110 mV at least (typical, 1.14 V,
 -40 C) and the buffer's output 296 mV at least (slow process, 1.14 V, 85 C).
 
-## 6. Set-up
+## 7. Set-up
 
-The project needs these tools on the machine: ngspice, the IHP SG13G2 kit under
-`PDK_ROOT`, Python 3.11 with `venv`, KLayout's Python module in the Python
-that `PYTHON_EXE` names (default `/opt/eda/bin/python3`), and `signoff`, the
+The project needs these tools on the machine: ngspice, OpenVAF (`openvaf`,
+which compiles the Verilog-A model), the IHP SG13G2 kit under `PDK_ROOT`,
+Python 3.11 with `venv`, KLayout's Python module in the Python that
+`PYTHON_EXE` names (default `/opt/eda/bin/python3`), and `signoff`, the
 sign-off command. The Python packages (NumPy, spicelib, Matplotlib, pytest and
 the klayout module) are installed into `build/venv` by the Makefile.
 
@@ -175,21 +235,27 @@ Two commands set the project up and use it:
 
 ```
 make lock24     # main job: locked at 24.0 GHz at the typical corner, prints its figures
-make check      # layout, unit tests, then signoff run on each configuration in signoff/
+make check      # layout, model, unit tests, then signoff run on each configuration in signoff/
 ```
+
+Outside CI, `make crossings`, `make lockpower`, `make plots` and `make
+cputable` remake the tables and plots of the datasheet, each named in the
+file that it writes.
 
 `make check` is what `.ci/run` calls. `signoff run` ends with one verdict line,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
 stands on the pending list, `signoff/pending`, which the check prints first.
 
-## 7. Runs and CPU time
+## 8. Runs and CPU time
 
 Runs are counted, never timed, so the CI budget follows from this table. The
-run counts are those of the CI run of section 3. The CPU time of a run was
-measured once, by `make cputable` (doc/cpu_table.py, which writes
-doc/cpu_table.csv) on 2026-12-21 on the sources of commit 53a4a2b, with
-extracted blocks, at the corner the file names for each bench. A run of a
-command bench is one of its ngspice decks.
+run counts are those of the sign-off run of section 3. The CPU time of a run
+was measured once, by `make cputable` (doc/cpu_table.py, which writes
+doc/cpu_table.csv) on 2026-12-21, on the sources of commit 53a4a2b for every
+bench but model, and of commit f114a37 for model, with extracted blocks, at
+the corner the file names for each bench. A run of a command bench is one of
+its ngspice decks; most of the model bench's runs are of the model itself,
+which take well under a second each.
 
 | Bench | Where in CI | ngspice runs in CI | CPU a run (s) | Estimated CPU in CI (min) |
 |---|---|---|---|---|
@@ -206,12 +272,14 @@ command bench is one of its ngspice decks.
 | bias_ramp | every corner at -40 and 85 C | 6 | 6.2 | 0.6 |
 | bias_loop | every corner at -40 and 85 C | 6 | 1.7 | 0.2 |
 | bias_step | every corner | 3 | 4.5 | 0.2 |
+| model | tt | 78 | 5.1 | 6.6 |
 | fault bias_startup_gate (bias_ramp) | every corner at -40 and 85 C | 6 | 6.2 | 0.6 |
+| fault reversed_winding (xfmr_ac) | every corner | 3 | 7.8 | 0.4 |
 | core_pushpush (riolt_core) | the drawn core's three corners | 3 | 22.9 | 1.1 |
 | core_inject (riolt_core) | the drawn core's three corners | 3 | 23.8 | 1.2 |
 | core_osc (riolt_core) | the drawn core's three corners | 3 | 53.4 | 2.7 |
 | buffer_drive (riolt_core) | the drawn core's three corners | 3 | 22.9 | 1.1 |
-| all benches | | 189 | | 112.2 |
+| all benches | | 270 | | 119.2 |
 
 That CI run (commit 53a4a2b, `.ci/run` on a clean clone with an empty HOME,
 2026-12-21) took 21.6 minutes on 8 cores and 133.2 CPU minutes (131.9 user,
@@ -221,15 +289,17 @@ the extraction of the drawn blocks that each `signoff sim` makes, so the
 estimate of a bench with few runs is high. The design benches osc_free,
 tank_noise and the crossings are not run by CI.
 
-## 8. Repository
+## 9. Repository
 
 | Folder | Contents |
 |---|---|
 | design/ | one block a file, the coils and the top level (riolt.spice) |
 | layout/ | the layout script of the four HBT blocks |
 | bench/ | ngspice testbenches, with top.inc holding the sources and loads of the whole core |
-| riolt/ | the measurement package (lock, lock time, harmonics, power, the command benches) |
+| riolt/ | the measurement package (lock, lock time, harmonics, power, the command benches, the model's fits) |
+| model/ | the Verilog-A model and its fitted cards at three corners |
 | tests/ | unit tests, the centroid test, inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, run by make crossings |
-| doc/ | design review, design failures, the crossings table and the CPU table generator |
+| lockpower/ | the configuration of the lock range against input power, run by make lockpower |
+| doc/ | datasheet and its plots, design review, design failures, the crossings, lock range and CPU tables with their generators |
