@@ -281,13 +281,15 @@ which take well under a second each.
 | buffer_drive (riolt_core) | the drawn core's three corners | 3 | 22.9 | 1.1 |
 | all benches | | 270 | | 119.2 |
 
-That CI run (commit 53a4a2b, `.ci/run` on a clean clone with an empty HOME,
-2026-12-21) took 21.6 minutes on 8 cores and 133.2 CPU minutes (131.9 user,
-1.3 system), pip, layout, DRC, LVS, extraction and unit tests included, under
-the 150 CPU minutes of the budget. The per-run figures of the table include
-the extraction of the drawn blocks that each `signoff sim` makes, so the
-estimate of a bench with few runs is high. The design benches osc_free,
-tank_noise and the crossings are not run by CI.
+The CI run of commit 0496db1 (`.ci/run` on a clean clone with an empty
+HOME, 2026-12-21) took 19.1 minutes on 8 cores and 137.9 CPU minutes (136.6
+user, 1.3 system), pip, layout, model, DRC, LVS, extraction and unit tests
+included, under the 150 CPU minutes of the budget. Both configurations ended
+SIGNOFF PASS there, and every row printed the same figure as the sign-off run
+of section 3. The per-run figures of the table include the extraction of the
+drawn blocks that each `signoff sim` makes, so the estimate of a bench with
+few runs is high. The design benches osc_free, tank_noise, the crossings and
+`make lockpower` are not run by CI.
 
 ## 9. Repository
 
