@@ -111,11 +111,10 @@ write free.raw tank"""
     return Deck("free", core(setting, params), control)
 
 
-def osc_body(setting, side):
-    """riolt_osc with its bias, its tank nodes driven from the feed node."""
-    root = setting.root
-    return f""".include {root / 'design/riolt_bias.spice'}
-vdd    vdd  0  {{vdd}}
+def osc_body(side):
+    """riolt_osc with its bias, its tank nodes driven from the feed node.
+    Both blocks come from the sign-off tool's netlist of the bench's cells."""
+    return f"""vdd    vdd  0  {{vdd}}
 ven    en   0  {{vdd}}
 xbias  vdd  0  en  vbpp  vbinj  vbosc  vbbuf  riolt_bias
 xosc   tp   tn  tf  vbosc  vdd  0  riolt_osc
@@ -131,7 +130,7 @@ op
 ac lin {points} {start:g} {stop:g}
 let y = (i(vtn) - i(vtp)) / 2
 write osc_ac.raw y"""
-    return Deck("osc_ac", osc_body(setting, 0), control)
+    return Deck("osc_ac", osc_body(0), control)
 
 
 def osc_df_deck(setting, side_mv):
@@ -142,7 +141,7 @@ tran 1p {DF_STOP:g} 0 1p
 let v = v(tp) - v(tn)
 let idrive = (i(vtn) - i(vtp)) / 2
 write {name}.raw v idrive"""
-    return Deck(name, osc_body(setting, side_mv * 1e-3), control)
+    return Deck(name, osc_body(side_mv * 1e-3), control)
 
 
 def inject_deck(setting, ghz, dbm, en, own=False):
