@@ -153,7 +153,7 @@ temperatures (start-up at 1.14 V, stress at 1.26 V, the bias rows at -40 and
 
 Every figure in this section comes from one run of ``signoff run
 signoff/riolt.toml --release`` on commit 13bcda9 (2026-12-21), which ended
-SIGNOFF PASS. The CI run of commit 0496db1, on the same circuit, printed the
+SIGNOFF PASS. The CI run of commit 840442d, on the same circuit, printed the
 same figure for every row. The four HBT blocks are simulated on their extracted netlists
 (Magic, capacitance only), while the bias block, the trim and the wiring
 between blocks are on schematic transistors and estimates, so the sign-off

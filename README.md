@@ -281,10 +281,12 @@ which take well under a second each.
 | buffer_drive (riolt_core) | the drawn core's three corners | 3 | 22.9 | 1.1 |
 | all benches | | 270 | | 119.2 |
 
-The CI run of commit 0496db1 (`.ci/run` on a clean clone with an empty
-HOME, 2026-12-21) took 19.1 minutes on 8 cores and 137.9 CPU minutes (136.6
-user, 1.3 system), pip, layout, model, DRC, LVS, extraction and unit tests
-included, under the 150 CPU minutes of the budget. Both configurations ended
+The CI run of commit 840442d (`.ci/run` on a clean clone with an empty
+HOME, 2026-12-21) took 17.0 minutes on 8 cores and 122.2 CPU minutes (121.1
+user, 1.1 system), pip, layout, model, DRC, LVS, extraction and unit tests
+included, under the 150 CPU minutes of the budget. The run before it, of
+commit 0496db1 with the same benches, took 137.9 CPU minutes on the same
+machine, so the CPU time of one run spreads by about 12 %. Both configurations ended
 SIGNOFF PASS there, and every row printed the same figure as the sign-off run
 of section 3. The per-run figures of the table include the extraction of the
 drawn blocks that each `signoff sim` makes, so the estimate of a bench with
