@@ -107,7 +107,7 @@ def band(setting):
 
 
 # ------------------------------------------------------------------------------
-# Lock range by bisection, four chains side by side
+# Lock range by bisection
 # ------------------------------------------------------------------------------
 def _locked(setting, name, f_in, en, amp):
     path = command.simulate(setting, Run(name, params(NOMINAL_CODE, f_in=f_in, en=en, amp=amp), LOCK_STOP,
@@ -133,23 +133,30 @@ def edge(locked, centre, side, tag):
     return inside
 
 
-def _edge(setting, centre, en, side, amp=AMP_0DBM):
-    tag = f"range_en{en}_{'high' if side > 0 else 'low'}"
-    return edge(lambda name, f_in: _locked(setting, name, f_in, en, amp), centre, side, tag)
+def lock_ranges(locked_for, centre, tag):
+    """Lock edges of both EN states, four bisection chains side by side.
+    locked_for(en) gives the locked(name, f_in) of one EN state. Returns
+    {en: (low, high, width_pct)}, in input frequency."""
+    chains = [(1, +1), (1, -1), (0, +1), (0, -1)]
+    with ThreadPoolExecutor(max_workers=len(chains)) as pool:
+        edges = list(pool.map(
+            lambda chain: edge(locked_for(chain[0]), centre, chain[1],
+                               f"{tag}_en{chain[0]}_{'high' if chain[1] > 0 else 'low'}"),
+            chains))
+    return {en: (low, high, (high - low) / ((high + low) / 2) * 100)
+            for en, (high, low) in ((1, edges[0:2]), (0, edges[2:4]))}
 
 
 def lockrange(setting, dbm=0.0):
     centre = free_running(setting, [NOMINAL_CODE], "range")[NOMINAL_CODE] / 3
-    chains = [(1, +1), (1, -1), (0, +1), (0, -1)]
     amp = amplitude(dbm)
     if dbm != 0:
         note(f"input {dbm:+g} dBm available, {amp * 1e3:.0f} mV source EMF per side")
-    with ThreadPoolExecutor(max_workers=len(chains)) as pool:
-        edges = list(pool.map(lambda chain: _edge(setting, centre, *chain, amp=amp), chains))
+    ranges = lock_ranges(lambda en: lambda name, f_in: _locked(setting, name, f_in, en, amp), centre, "range")
 
     widths = {}
-    for en, (high, low) in ((1, edges[0:2]), (0, edges[2:4])):
-        widths[en] = (high - low) / ((high + low) / 2) * 100
+    for en, (low, high, width) in ranges.items():
+        widths[en] = width
         note(f"EN = {en}: locks from {3 * low / 1e9:.3f} to {3 * high / 1e9:.3f} GHz")
         figure(f"low_en{en}_ghz", 3 * low / 1e9)
         figure(f"high_en{en}_ghz", 3 * high / 1e9)

@@ -1,7 +1,6 @@
 # ==============================================================================
 # model.py -- fits and lock width of the Verilog-A model
 # ==============================================================================
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 import json
 
@@ -20,6 +19,7 @@ DF_HZ         = 24e9
 DF_SIDE_MV    = [10, 15, 22, 33, 50, 70, 100, 140, 180, 220, 260, 300]
 DF_STOP       = 2e-9
 DF_FINAL      = 24
+FREE_FINAL    = 24
 INJECT_GHZ    = [7.6, 8.0, 8.5]
 INJECT_DBM    = [-10, -4, 0, 6]
 INJECT_8G_DBM = [-7, -2, 2, 4]
@@ -144,11 +144,16 @@ write {name}.raw v idrive"""
     return Deck(name, osc_body(side_mv * 1e-3), control)
 
 
+def power_tag(dbm):
+    """A power as it goes into names: p3, m10."""
+    return f"{dbm:+d}".replace("+", "p").replace("-", "m")
+
+
 def inject_deck(setting, ghz, dbm, en, own=False):
     """Short-circuit current into the tank, held by a 0 V source. With own,
     node B is held at AC ground, which leaves the pair's own terms."""
     tag = "own" if own else f"inject_en{en}"
-    name = f"{tag}_{ghz:.1f}_{dbm:+d}".replace(".", "p").replace("+", "p").replace("-", "m")
+    name = f"{tag}_{ghz:.1f}".replace(".", "p") + f"_{power_tag(dbm)}"
     params = benches.params(benches.NOMINAL_CODE, f_in=ghz * 1e9, amp=benches.amplitude(dbm), en=en, t_on=0)
     body = core(setting, params) + "\nvclamp  xdut.tp  xdut.tn  0"
     if own:
@@ -223,7 +228,7 @@ def tank_swing(path):
     waves = raw.read(path, ["tank"])
     frequency = tones.frequency(waves.axis, waves["tank"], benches.FREE_FROM)
     rows = tones.period_grid(waves.axis, waves["tank"], frequency, benches.FREE_FROM)
-    return frequency, float(abs(tones.phasors(rows[-DF_FINAL:], 1).mean()))
+    return frequency, float(abs(tones.phasors(rows[-FREE_FINAL:], 1).mean()))
 
 
 def fit_oscillator(amplitudes, admittances):
@@ -400,18 +405,11 @@ def model_locked(setting, fits, en, amp):
 
 
 def model_range(setting, fits, centre, dbm, tag):
-    """Lock edges of the model in both EN states, by the transistors' bisection."""
+    """Lock edges of the model in both EN states, by the transistors' bisection,
+    in output frequency."""
     amp = benches.amplitude(dbm)
-    chains = [(en, side) for en in (1, 0) for side in (+1, -1)]
-    with ThreadPoolExecutor(max_workers=len(chains)) as pool:
-        edges = list(pool.map(
-            lambda chain: benches.edge(model_locked(setting, fits, chain[0], amp), centre, chain[1],
-                                       f"{tag}_en{chain[0]}_{'high' if chain[1] > 0 else 'low'}"),
-            chains))
-    ranges = {}
-    for en, (high, low) in ((1, edges[0:2]), (0, edges[2:4])):
-        ranges[en] = (3 * low, 3 * high, (high - low) / ((high + low) / 2) * 100)
-    return ranges
+    ranges = benches.lock_ranges(lambda en: model_locked(setting, fits, en, amp), centre, tag)
+    return {en: (3 * low, 3 * high, width) for en, (low, high, width) in ranges.items()}
 
 
 # ------------------------------------------------------------------------------
@@ -535,9 +533,9 @@ def model(setting, powers=False):
 def sweep(setting, fits, centre):
     """Lock range of the model against input power, both EN states."""
     for dbm in SWEEP_DBM:
-        ranges = model_range(setting, fits, centre, dbm, f"sweep_{dbm:+d}".replace("+", "p").replace("-", "m"))
+        tag = power_tag(dbm)
+        ranges = model_range(setting, fits, centre, dbm, f"sweep_{tag}")
         for en, (low, high, width) in ranges.items():
-            tag = f"{dbm:+d}".replace("+", "p").replace("-", "m")
             figure(f"sweep_{tag}dbm_en{en}_low_ghz", low / 1e9)
             figure(f"sweep_{tag}dbm_en{en}_high_ghz", high / 1e9)
             figure(f"sweep_{tag}dbm_en{en}_width_pct", width)

@@ -62,3 +62,25 @@ def test_amplitude_follows_available_power():
     assert benches.amplitude(6) == pytest.approx(0.447 * 1.9953, rel=1e-4)
     assert benches.amplitude(-10) == pytest.approx(0.447 / 3.1623, rel=1e-4)
     assert (2 * benches.amplitude(0)) ** 2 / (8 * 100) == pytest.approx(1e-3, rel=2e-3)
+
+
+def test_lock_ranges_give_each_en_state_its_own_edges():
+    windows = {1: (0.95, 1.03), 0: (0.995, 1.002)}
+    names = []
+
+    def locked_for(en):
+        low, high = windows[en]
+
+        def locked(name, f_in):
+            names.append(name)
+            return low * CENTRE <= f_in <= high * CENTRE
+        return locked
+
+    ranges = benches.lock_ranges(locked_for, CENTRE, "range")
+    step = benches.BRACKET * CENTRE / 2 ** benches.STEPS
+    for en, (low, high) in windows.items():
+        found_low, found_high, width = ranges[en]
+        assert abs(found_low - low * CENTRE) < step and abs(found_high - high * CENTRE) < step
+        assert width == pytest.approx((found_high - found_low) / ((found_high + found_low) / 2) * 100)
+    assert ranges[1][2] > 10 * ranges[0][2]
+    assert {"range_en1_high_0", "range_en1_low_0", "range_en0_high_0", "range_en0_low_0"} <= set(names)
