@@ -8,7 +8,7 @@ MODEL     := build/model/riolt_ilft.osdi
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv layout model lock24 unit centroid signoff check crossings lockpower plots cputable clean
+.PHONY: all venv layout model lock24 unit centroid signoff check crossings lockpower rccheck plots cputable clean
 
 all: venv
 
@@ -73,6 +73,12 @@ crossings: venv layout model
 # ------------------------------------------------------------------------------
 lockpower: venv layout model
 	$(PYTHON) doc/lockpower.py
+
+# ------------------------------------------------------------------------------
+# Whole-core figures on capacitance against RC extraction, outside CI
+# ------------------------------------------------------------------------------
+rccheck: venv layout model
+	$(PYTHON) doc/rc_check.py
 
 # ------------------------------------------------------------------------------
 # Datasheet plots from a whole sign-off run and the lock range table

@@ -52,7 +52,7 @@ foreach tag 237 243
   let f = $tag*1e8
   alterparam fd = $&f
   reset
-  save v(outp) v(outn) v(cp) v(cn) v(xbuffer.emp) v(xbuffer.emn) v(xbuffer.bp) v(xbuffer.bn) i(vddb) v(vbbuf)
+  save v(outp) v(outn) v(cp) v(cn) v(xbuffer.empa) v(xbuffer.emna) v(xbuffer.bp) v(xbuffer.bn) i(vddb) v(vbbuf)
   save @n.xbias.xcore.xrdelta.nr1[ibody]
   tran 0.25p 4n 0 0.5p
 
@@ -93,10 +93,11 @@ foreach tag 237 243
   let a2p = 2*f/40*sqrt(ixp2^2 + iyp2^2)
   let a2n = 2*f/40*sqrt(ixn2^2 + iyn2^2)
 
-  * current, stress and saturation
+  * current, stress and saturation, Vce read on each side's A unit, whose
+  * emitter is a net of its own
   let ibuf = -i(vddb)
-  let vcep = v(cp) - v(xbuffer.emp)
-  let vcen = v(cn) - v(xbuffer.emn)
+  let vcep = v(cp) - v(xbuffer.empa)
+  let vcen = v(cn) - v(xbuffer.emna)
   let vbcp = v(xbuffer.bp) - v(cp)
   let vbcn = v(xbuffer.bn) - v(cn)
   meas tran iavg  avg ibuf from=$&t0 to=$&t1

@@ -50,13 +50,13 @@ xwire   tp     tn     a      b      inp    inn    0      0      0      riolt_wir
 * only observe, so they load no node of the blocks.
 ec1     sc1    0      a             0  1
 eb1     sb1    0      xpushpush.b1  0  1
-ee1     se1    0      xpushpush.e1  0  1
+ee1     se1    0      xpushpush.e1a 0  1
 vs1     sc1    qc1    0
 xqs1    qc1    sb1    se1    0      npn13G2
 
 ec2     sc2    0      a             0  1
 eb2     sb2    0      xpushpush.b2  0  1
-ee2     se2    0      xpushpush.e2  0  1
+ee2     se2    0      xpushpush.e2a 0  1
 vs2     sc2    qc2    0
 xqs2    qc2    sb2    se2    0      npn13G2
 

@@ -17,10 +17,10 @@ XRBN   VBBUF BN    VSS  rppd      w=1u      l=3.61u
 * ------------------------------------------------------------------------------
 * Pair
 * ------------------------------------------------------------------------------
-XQ7A   CP    BP    EMP  VSS  npn13G2
-XQ7B   CP    BP    EMP  VSS  npn13G2
-XQ8A   CN    BN    EMN  VSS  npn13G2
-XQ8B   CN    BN    EMN  VSS  npn13G2
+XQ7A   CP    BP    EMPA VSS  npn13G2
+XQ7B   CP    BP    EMPB VSS  npn13G2
+XQ8A   CN    BN    EMNA VSS  npn13G2
+XQ8B   CN    BN    EMNB VSS  npn13G2
 
 * ------------------------------------------------------------------------------
 * Emitter resistors
@@ -28,10 +28,17 @@ XQ8B   CN    BN    EMN  VSS  npn13G2
 * Class AB. The bias node limit allows about 0.8 mA a unit at rest, and the
 * tank drive rectifies that up to about 1.25 mA a unit. R_E (20 ohm a side)
 * sets how far the drive lifts the current, and its bypass keeps the gain.
-XREP   EMP   VSS   VSS  rppd      w=10u     l=0.5u
-XREN   EMN   VSS   VSS  rppd      w=10u     l=0.5u
-XCEP   EMP   VSS   cap_cmim  w=51.59u  l=51.59u
-XCEN   EMN   VSS   cap_cmim  w=51.59u  l=51.59u
+* Each unit has its own half of R_E and of the bypass, drawn beside it, so
+* that every emitter reaches its cap by a short straight strap and the two
+* sides' paths are alike. The totals per side are unchanged.
+XREPA  EMPA  VSS   VSS  rppd      w=5u      l=0.5u
+XREPB  EMPB  VSS   VSS  rppd      w=5u      l=0.5u
+XRENA  EMNA  VSS   VSS  rppd      w=5u      l=0.5u
+XRENB  EMNB  VSS   VSS  rppd      w=5u      l=0.5u
+XCEPA  EMPA  VSS   cap_cmim  w=36.46u  l=36.46u
+XCEPB  EMPB  VSS   cap_cmim  w=36.46u  l=36.46u
+XCENA  EMNA  VSS   cap_cmim  w=36.46u  l=36.46u
+XCENB  EMNB  VSS   cap_cmim  w=36.46u  l=36.46u
 
 * ------------------------------------------------------------------------------
 * Feed

@@ -29,7 +29,7 @@ XQ6B   TN    BN    EO   VSS  npn13G2
 * 0.1 V at rest) holds the average current and so the amplitude. EO carries
 * no bypass: the pair's differential signal sees it as a virtual ground, and a
 * 2 pF bypass made the envelope squeg at the fast corner.
-XRE    EO    VSS   VSS  rppd      w=2u      l=0.89u
+XRE    EO    VSS   VSS  rppd      w=4u      l=2.05u
 
 * ------------------------------------------------------------------------------
 * Fixed tank capacitance

@@ -14,16 +14,20 @@ xrb2    VBPP  B2    VSS       rppd     w=0.5u   l=9.5u
 * ------------------------------------------------------------------------------
 * Q1 / Q2, collectors joined at node A
 * ------------------------------------------------------------------------------
-xq1a    A     B1    E1    VSS  npn13G2
-xq1b    A     B1    E1    VSS  npn13G2
-xq2a    A     B2    E2    VSS  npn13G2
-xq2b    A     B2    E2    VSS  npn13G2
+xq1a    A     B1    E1A   VSS  npn13G2
+xq1b    A     B1    E1B   VSS  npn13G2
+xq2a    A     B2    E2A   VSS  npn13G2
+xq2b    A     B2    E2B   VSS  npn13G2
 
 * The emitter resistors hold the driven current over temperature. 10 ohm
 * rather than 30 ohm makes up the second harmonic that the damping branches
 * on A and B take. The VBPP replica keeps its 60 ohm, 0.2 mV apart at rest.
-xre1    E1    VSS   VSS       rppd     w=20u    l=0.5u   $ 10 ohm per side
-xre2    E2    VSS   VSS       rppd     w=20u    l=0.5u
+* Each unit has its own 20 ohm, two in parallel for the 10 ohm of a side, so
+* that each resistor sits under its unit and no emitter strap crosses the row.
+xre1a   E1A   VSS   VSS       rppd     w=10u    l=0.5u   $ 20 ohm per unit
+xre1b   E1B   VSS   VSS       rppd     w=10u    l=0.5u
+xre2a   E2A   VSS   VSS       rppd     w=10u    l=0.5u
+xre2b   E2B   VSS   VSS       rppd     w=10u    l=0.5u
 
 * ------------------------------------------------------------------------------
 * Node A tuning and collector feed
