@@ -54,12 +54,12 @@ XCFBB  FB    VSS   cap_cmim  w=57.68u  l=57.68u
 * ------------------------------------------------------------------------------
 * Collector shunt
 * ------------------------------------------------------------------------------
-* 38 fF, with about 12 fF of extracted wiring on each collector line, shunts
+* 31 fF, with about 20 fF of extracted wiring on each collector line, shunts
 * the second harmonic of the class AB pulses, which otherwise rides on the
 * collector and raises the Vce peak and the base-collector forward bias at
 * the trough.
-XCKP   CP    VSS   cap_cmim  w=4.98u   l=4.98u
-XCKN   CN    VSS   cap_cmim  w=4.98u   l=4.98u
+XCKP   CP    VSS   cap_cmim  w=4.49u   l=4.49u
+XCKN   CN    VSS   cap_cmim  w=4.49u   l=4.49u
 
 * ------------------------------------------------------------------------------
 * Output coupling
