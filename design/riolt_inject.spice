@@ -18,8 +18,8 @@ xct     CT    VSS   cap_cmim  w=25.8u  l=25.8u    $ 1 pF centre tap
 * with drive than the share mixed from node B, so a light drive both holds
 * the locked tank swing near 0.25 V and widens the gap that enhancement
 * makes. 300 fF gave a lock ratio of 0.78.
-xcin1   INP   B1    cap_cmim  w=4.35u  l=4.35u    $ 29 fF
-xcin2   INN   B2    cap_cmim  w=4.35u  l=4.35u
+xcin1   INP   B1    cap_cmim  w=4.64u  l=4.64u    $ 33 fF
+xcin2   INN   B2    cap_cmim  w=4.64u  l=4.64u
 xrb1    VBINJ B1    VSS       rppd     w=0.5u   l=9.5u   $ 5 kohm, small Ib drop
 xrb2    VBINJ B2    VSS       rppd     w=0.5u   l=9.5u
 

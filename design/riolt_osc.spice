@@ -34,10 +34,10 @@ XRE    EO    VSS   VSS  rppd      w=4u      l=2.05u
 * ------------------------------------------------------------------------------
 * Fixed tank capacitance
 * ------------------------------------------------------------------------------
-* 17.3 fF a side. The drawn blocks add about 47 fF a side of wiring to the
+* 15.6 fF a side. The drawn blocks add about 49 fF a side of wiring to the
 * tank, so this is what the extracted netlists leave of the tank budget.
-XCTP   TP    VSS   cap_cmim  w=3.34u   l=3.34u
-XCTN   TN    VSS   cap_cmim  w=3.34u   l=3.34u
+XCTP   TP    VSS   cap_cmim  w=3.17u   l=3.17u
+XCTN   TN    VSS   cap_cmim  w=3.17u   l=3.17u
 
 * ------------------------------------------------------------------------------
 * Tank feed

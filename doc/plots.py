@@ -35,6 +35,7 @@ BAND_GHZ    = (23.7, 24.3)
 CODES       = ["00", "01", "10", "11"]
 CORNERS     = ["slow", "tt", "fast"]
 COLOURS     = {"slow": "tab:blue", "tt": "tab:green", "fast": "tab:red"}
+TEMPS       = {-40: "-", 85: "--"}
 COLUMNS     = ["source", "corner", "en", "dbm", "low_ghz", "high_ghz", "width_pct"]
 
 
@@ -183,20 +184,22 @@ def trim(runs, out, args):
     figure, axes = plt.subplots(figsize=SIZE_IN)
     axes.axhspan(*BAND_GHZ, color="0.85", label=f"{BAND_GHZ[0]} to {BAND_GHZ[1]} GHz band")
     for corner in CORNERS:
-        folder, log = find(runs, "band", corner, "command.log")
-        ghz = free_running(log)
-        sources.append((folder, "band", corner))
-        axes.plot(range(len(CODES)), ghz, "o-", color=COLOURS[corner], label=corner)
-        for index, value in enumerate(ghz):
-            axes.annotate(f"{value:.2f}", (index, value), textcoords="offset points", xytext=(8, -3),
-                          fontsize=8, color=COLOURS[corner])
+        for temp, style in TEMPS.items():
+            where = f"{corner}_temp_{temp}"
+            folder, log = find(runs, "band", where, "command.log")
+            ghz = free_running(log)
+            sources.append((folder, "band", f"{corner} and {temp} C"))
+            axes.plot(range(len(CODES)), ghz, "o" + style, color=COLOURS[corner], label=f"{corner}, {temp} C")
+            for index, value in enumerate(ghz):
+                axes.annotate(f"{value:.2f}", (index, value), textcoords="offset points", xytext=(8, -3),
+                              fontsize=7, color=COLOURS[corner])
 
     axes.set_xticks(range(len(CODES)), CODES)
     axes.set_xlim(-0.3, len(CODES) - 0.5)
     axes.set_xlabel("Trim code")
     axes.set_ylabel("Free-running frequency (GHz)")
     axes.set_title("Free-running output frequency of each trim code", fontsize=10)
-    axes.legend(loc="upper right", fontsize=9)
+    axes.legend(loc="upper right", fontsize=8, ncol=3)
     axes.grid(True, alpha=0.3)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, out / "trim_codes.png", origin(sources))

@@ -1,10 +1,12 @@
 # ==============================================================================
 # rc_check.py -- whole-core figures on C against RC extraction
 # ==============================================================================
-"""Runs lock24 at the typical corner and band at the slow corner and 85 C
-twice through signoff sim, once on the drawn blocks' capacitance-only
-extraction and once on Magic's RC extraction of the same layout
-(-D extraction=rc), and writes doc/rc_check.csv with each figure's move."""
+"""Runs lock24 at the typical corner, band at the slow corner and 85 C, and
+each drawn block's own bench at the slow corner twice through signoff sim,
+once on the capacitance-only extraction and once on Magic's RC extraction of
+the same layout (-D extraction=c and rc), and writes doc/rc_check.csv with
+each figure's move."""
+import argparse
 import csv
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,19 +14,30 @@ import re
 import subprocess
 import sys
 
-CONFIG = "signoff/riolt.toml"
-RUNS = [("lock24", "tt", []), ("band", "slow", ["--at", "temp=85"])]
+WHOLE, BLOCKS = "signoff/riolt.toml", "signoff/riolt_core.toml"
+RUNS = [(WHOLE, "lock24", "tt", []), (WHOLE, "band", "slow", ["--at", "temp=85"]),
+        (BLOCKS, "core_pushpush", "slow", []), (BLOCKS, "core_inject", "slow", []),
+        (BLOCKS, "core_osc", "slow", []), (BLOCKS, "buffer_drive", "slow", [])]
 OUT = Path("build/rccheck")
 TABLE = Path("doc/rc_check.csv")
 LIMIT_PCT = 3.0
 
-# Counts and codes must not move at all; the others by less than LIMIT_PCT.
+# The figures compared, by bench. Counts and codes must not move at all, the
+# others by less than LIMIT_PCT.
+FIGURES = {
+    "lock24": ["phase_pp_deg", "amplitude_mv", "hrr1_db", "supply_mw"],
+    "band": ["code", "f0_ghz", "unlocked_points", "hrr1_db", "amplitude_mv", "supply_mw", "vbc_peak_v"],
+    "core_pushpush": ["i2_ua", "iavg_ma", "ipeak_unit_ma"],
+    "core_inject": ["i3_ua", "iavg_ma", "ipeak_unit_ma", "b2_mv"],
+    "core_osc": ["f0_ghz", "swing_mv"],
+    "buffer_drive": ["out_mv", "h2_dbc", "ibuf_ma", "vce_buf_v", "vbc_buf_v"],
+}
 EXACT = {"code", "unlocked_points"}
 
 
-def run(bench, corner, extra, extraction):
+def run(config, bench, corner, extra, extraction):
     folder = OUT / f"{bench}_{corner}_{extraction}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-D", f"extraction={extraction}",
+    command = ["signoff", "sim", config, bench, "--corner", corner, "-D", f"extraction={extraction}",
                "--out", str(folder), *extra]
     done = subprocess.run(command, capture_output=True, text=True)
     (OUT / f"{bench}_{corner}_{extraction}.log").write_text(done.stdout + done.stderr)
@@ -32,7 +45,9 @@ def run(bench, corner, extra, extraction):
 
 
 def figures(text, bench):
-    """name -> value from the bench's summary lines ('bench corner: a=1, b=2')."""
+    """name -> value of the compared figures, from the bench's summary line
+    ('bench corner: a=1, b=2'). A figure printed as a range of values is
+    not one figure, so it is left out and counts as missing."""
     found = {}
     for line in text.splitlines():
         match = re.match(rf"{bench} \S+(?: \S+)?: (.*)$", line)
@@ -40,27 +55,42 @@ def figures(text, bench):
             continue
         for item in match.group(1).split(", "):
             name, sep, value = item.partition("=")
-            if sep:
+            if sep and name.strip() in FIGURES[bench] and ".." not in value:
                 found[name.strip()] = float(value)
     return found
 
 
+def reused(config, bench, corner, extra, extraction):
+    """The output of an earlier run, from the log that run() left."""
+    log = OUT / f"{bench}_{corner}_{extraction}.log"
+    text = log.read_text() if log.is_file() else ""
+    return subprocess.CompletedProcess([], 0 if text else 2, text, "")
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--from-runs", action="store_true",
+                        help="write the table from the logs left in build/rccheck, running nothing")
+    args = parser.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)
-    jobs = [(bench, corner, extra, extraction) for bench, corner, extra in RUNS for extraction in ("c", "rc")]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        done = list(pool.map(lambda job: run(*job), jobs))
+    jobs = [(config, bench, corner, extra, extraction) for config, bench, corner, extra in RUNS
+            for extraction in ("c", "rc")]
+    if args.from_runs:
+        done = [reused(*job) for job in jobs]
+    else:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            done = list(pool.map(lambda job: run(*job), jobs))
 
     rows, failed = [], []
-    for (bench, corner, extra, _), c_run, rc_run in zip(jobs[::2], done[::2], done[1::2]):
+    for (_, bench, corner, extra, _), c_run, rc_run in zip(jobs[::2], done[::2], done[1::2]):
         where = " ".join([corner] + [value for value in extra if "=" in value])
         c_figures, rc_figures = figures(c_run.stdout, bench), figures(rc_run.stdout, bench)
         if not c_figures or not rc_figures:
             failed.append(f"{bench} at {where}: no figures printed; see {OUT}")
             continue
-        for name in c_figures:
-            if name not in rc_figures:
-                failed.append(f"{bench} at {where}: {name} missing on RC")
+        for name in FIGURES[bench]:
+            if name not in c_figures or name not in rc_figures:
+                failed.append(f"{bench} at {where}: {name} not printed as one figure")
                 continue
             c_value, rc_value = c_figures[name], rc_figures[name]
             move = (rc_value - c_value) / abs(c_value) * 100 if c_value else (0.0 if rc_value == 0 else float("inf"))
