@@ -13,8 +13,8 @@ xct     CT    VSS   cap_cmim  w=25.8u  l=25.8u    $ 1 pF centre tap
 * ------------------------------------------------------------------------------
 * Input coupling and base bias
 * ------------------------------------------------------------------------------
-* 29 fF against the base load, of which about 7 fF is extracted wiring,
-* passes a fraction of the drive. The pair's own third harmonic falls faster
+* 33 fF against the base load, of which about 10 fF is extracted wiring on
+* base lines drawn wide for low resistance, passes a fraction of the drive. The pair's own third harmonic falls faster
 * with drive than the share mixed from node B, so a light drive both holds
 * the locked tank swing near 0.25 V and widens the gap that enhancement
 * makes. 300 fF gave a lock ratio of 0.78.

@@ -28,7 +28,8 @@ XQ6B   TN    BN    EO   VSS  npn13G2
 * amplitude, so grounded emitters run up to saturation. R_E (150 ohm, about
 * 0.1 V at rest) holds the average current and so the amplitude. EO carries
 * no bypass: the pair's differential signal sees it as a virtual ground, and a
-* 2 pF bypass made the envelope squeg at the fast corner.
+* 2 pF bypass made the envelope squeg at the fast corner. 4 um wide rather
+* than 2 um halves the share of its contact heads.
 XRE    EO    VSS   VSS  rppd      w=4u      l=2.05u
 
 * ------------------------------------------------------------------------------

@@ -13,8 +13,9 @@ the specification, the locked limits and the plan, and who worked each case by
 calculation. A second review of the plan added four cases, each of which was
 then run as the shortest simulation that shows it. Once the first circuit
 worked at three corners, the layout, fault and model sections of the plan were
-reviewed again against the built netlists, which gave findings 13 to 16. The
-table below keeps every finding with its failing case, its severity, the fix
+reviewed again against the built netlists, which gave findings 13 to 16.
+With the four HBT blocks drawn, their layout was read against Magic's RC
+extraction, which gave finding 17. The table below keeps every finding with its failing case, its severity, the fix
 and the bench or row that covers it. Every bench named here runs in
 ``signoff run signoff/riolt.toml`` or ``signoff run signoff/riolt_core.toml``
 unless the table says otherwise.
@@ -23,7 +24,8 @@ unless the table says otherwise.
 -----------
 
 The first eight findings come from the review before design, findings 9 to 12
-from the second review, and findings 13 to 16 from the review before drawing.
+from the second review, findings 13 to 16 from the review before drawing, and
+finding 17 from the drawn blocks.
 Section 3 lists the repairs that were made at the same time.
 
 .. list-table::
@@ -191,6 +193,33 @@ Section 3 lists the repairs that were made at the same time.
      - Bench model and the goal model_agreement (7.19 % against 7.42 % at
        tt, 3.1 % apart); lock range at -6, 0 and +3 dBm on transistors
        against the model's sweep (make lockpower, doc/lock_power_check.csv).
+
+   * - 17
+     - The acceptance rows simulate a capacitance-only extraction, while the
+       first drawn blocks carried wire resistance where it mattered. Each
+       block's lower ground reached VSS only through the dummies' straps and
+       single cuts (about 20 ohm, 14 ohm in the buffer), and the emitter
+       wiring added 4 to 21 ohm to the 10 and 20 ohm degeneration, unequal
+       on the two sides. On Magic's RC extraction the buffer gave 160.6 mV
+       per side at slow against 273.6 mV on capacitance, and the push-push
+       pair's 2f current fell from 2309 to 1102 uA. A and B lines differed by
+       up to 27 um, and matched passives sat up to 80 um off their pair's
+       axis.
+     - serious
+     - Each block is drawn over a Metal4 ground plane into which every
+       ground point is stacked through cut arrays, never through a dummy.
+       Every emitter, degeneration and ground path stays under 1 ohm and
+       5 % of its resistor, with one emitter resistor a unit in the
+       push-push pair and one resistor and bypass cap a unit in the buffer.
+       Both sides of each pair are mirror images with lines of equal length,
+       and the oscillator's tank nodes run on TopMetal1 strips that carry
+       their caps.
+     - The block rows of signoff/riolt_core.toml run on RC extraction.
+       make rccheck (doc/rc_check.csv) compares the whole core at tt and at
+       slow and 85 C, and each block's bench at slow, on C and RC. The
+       centroid test holds each pair's matched resistors and caps mirrored
+       about its axis within 1 um, and the fault moved_resistor shows that
+       it sees one moved by 1.5 um.
 
 3. Repairs made with the review before drawing
 ----------------------------------------------

@@ -345,3 +345,123 @@ fitted parameters.
    and the pair's capacitance is one value, taken from its describing
    function at the free-running amplitude. The lock range then rises with
    power over the whole sweep.
+
+9. Wiring resistance of the drawn blocks
+----------------------------------------
+
+The notes below come from the redraw of the four HBT blocks on a ground
+plane. Runs named ``RC`` simulate Magic's RC extraction of a block, runs
+named ``C`` its capacitance-only extraction, both through ``signoff sim``
+at the corner given.
+
+9.1 Grounds through the dummies and single vias
+   On RC extraction the first drawn buffer gave 160.6 mV per side at slow
+   against 273.6 mV on C (buffer_drive), and the push-push pair's 2f current
+   fell from 2309 to 1102 uA (core_pushpush, slow). Each block's lower
+   ground reached its VSS port only through the dummies' straps and single
+   cuts (about 20 ohm, 14 ohm in the buffer), and each stack of single cuts
+   added 9 ohm a level, so 29 ohm lay in series with some caps. Every block
+   now has a Metal4 ground plane over it, every ground point is stacked
+   straight into it through cut arrays on one grid, and the 10, 20 and
+   150 ohm degeneration paths are drawn with wide pads and straps. The
+   push-push and buffer emitters each got a resistor (and in the buffer a
+   bypass cap) of their own under their unit, so that no emitter strap
+   crosses the row.
+
+9.2 Oscillator tank lines on Metal2
+   The first redraw ran the tank nodes on 2.4 um Metal2 lines with via
+   stacks up to the caps, 1.5 to 2.0 ohm from the port to the tank and
+   cross-coupling caps. core_osc at slow swung 266 mV per side on RC
+   against 335 mV on C. Setting the tank lines' resistors of the RC netlist
+   to zero gave back 51 of the 69 mV, because the 80 fF coupling caps in
+   series with about 4 ohm load the tank like a 1.3 kohm resistor. The tank
+   nodes now run on TopMetal1 strips at the row ends, with the tank and
+   cross-coupling caps sitting on them (0.03 to 0.07 ohm). The rest of the
+   loss came from the 150 ohm tail. Magic puts the emitter net's node at
+   one unit and charges that unit's eight internal Via1 cuts with all four
+   emitters, and it puts about 7.5/w ohm on each rppd head where the kit's
+   model takes off 4.5/w. XRE was redrawn 4 um wide (150 ohm as before),
+   which halves its heads. core_osc now moves by 1.1, 2.4 and 1.0 % at tt,
+   slow and fast between C and RC.
+
+9.3 Plane wider than rule Slt.c allows
+   A plane of one sheet broke rule Slt.c, which allows no Metal4 wider than
+   30 um without slits. The plane now has 2 um holes every 20 um, each left
+   out where a cut or another Metal4 shape is near. A Via4 array under a
+   large MIM also fills its holes, so the 57 um bypass caps reach the plane
+   through Via4 bands beside the plate instead.
+
+9.4 Plane cut off by keepouts
+   The plane keeps clear of signal Metal3 and Metal5. In the push-push block
+   the keepout of a coupling cap's bottom plate cut a substrate tie's stack
+   off the plane, and LVS reported an untied substrate; the caps now sit
+   below the ties. In the injection block the emitter bar and the tank lines
+   cut the plane in two, which left 0.88 ohm to C_B's ground; a TopMetal1
+   bridge over the axis brings it to 0.63 ohm.
+
+9.5 One free-running run stepped through the codes
+   To save CPU time with the band rows at both temperature ends, the four
+   free-running runs of the band and stress benches were tried as one run
+   that steps TRIM through the codes every 3.5 ns. Code 10 then read
+   24.05 GHz, above code 01 at 23.94 GHz (band at tt), because the trim
+   switches' drains and sources sit on 40 kohm bias resistors and settle
+   over several nanoseconds after each step. The four runs also take only
+   about a sixth of the band bench's simulated time, so a settled stepped
+   run would save little. The four separate runs were kept.
+
+9.6 Tank and transformer low once redrawn
+   The redrawn blocks carry about 10 fF a side more on the tank than the
+   first drawing (47 against 37 fF), and nodes A and B gained 5 and 8 fF.
+   With the old values the transformer peaked at 15.03 GHz at slow, under
+   the 15.2 GHz limit (xfmr_ac), and every code free-ran about 3 % low
+   (band at every corner and temperature end). C_A and C_B were re-centred
+   to 44 and 41 fF (15.59, 15.99 and 16.44 GHz at slow, typical and fast).
+   With 18 fF of fixed tank cmim the fast corner at 85 C free-ran at
+   23.99 GHz on code 11 and missed 24.3 GHz, because it locks only from
+   about -1.3 % to +1.1 % there; 17.3 fF put it at 24.03 GHz and locked the
+   grid. The slow corner at -40 C then gave 249.6 mV at 23.7 GHz. The
+   buffer's collector lines carry about 20 fF of wiring against the 12 fF
+   its shunt was centred for, so the shunt was re-centred from 38 to
+   31 fF, which gave 255.9 mV there. The wider base lines of 9.8 added
+   capacitance again, and the fixed tank cmim is now 15.6 fF.
+
+9.7 Slow process at 85 C
+   With the band rows now held at both temperature ends, slow process at
+   1.14 V and 85 C free-runs on code 00 at 23.82 GHz, and 24.2 and 24.3 GHz
+   do not lock (125.8 mV at an unlocked point). No code lies above code 00,
+   and the trim range and the lock width at this corner are set by the
+   circuit, which the redraw did not change. Both rows stand on the pending
+   list with these figures.
+
+9.8 Whole-core figures that moved on RC extraction
+   The first run of make rccheck on the redrawn blocks moved three figures
+   by 3 % or more between C and RC: at typical the phase error (0.53 to
+   0.51 degrees) and the fundamental rejection (56.3 to 54.3 dB), and at
+   slow and 85 C the amplitude at an unlocked point (125.8 to 120.7 mV).
+   Setting one block's wiring resistors to zero at a time in the RC netlist
+   of lock24 showed the amplitude's move in the buffer (about 12 mV, half of
+   it in the rppd heads of its 40 ohm emitter resistors) offset in part by
+   the injection block's termination (about 9 mV the other way, because its
+   heads raise the drive), and the rejection's move mostly in the injection
+   block's 0.6 um base lines (1.0 of the 2.0 dB). The phase error moved by
+   0.05 to 0.1 degrees whichever block was changed, because it is the
+   seeded tank noise seen through the lock. The attempts were:
+
+   1. The injection block's base lines widened from 0.6 to 1.2 um. The
+      rejection's move fell to 3.2 %, but the amplitude's grew to 3.1 %, and
+      the wider lines took about 11 % of the injection current (92 to 81 uA
+      at slow, core_inject on C), which lost 24.3 GHz at fast and 85 C.
+   2. The buffer's base lines widened from 0.8 to 1.2 um and the
+      oscillator's from 1.2 to 1.6 um. Every typical figure then moved by
+      less than 3 % (amplitude -2.8 %, rejection -2.8 %), but the tank moved
+      0.5 % down, and the fixed tank cmim was re-centred to 15.6 fF.
+   3. The injection block's input coupling raised from 29 to 33 fF, to give
+      back the drive that the wider base lines take (90 uA at slow). The
+      typical figures move by -2.9 % (amplitude), -2.6 % (rejection), -0.9 %
+      (phase error) and -1.3 % (power), and the band locks every point at
+      fast at both temperature ends again.
+
+   At slow and 85 C two grid points stay unlocked (9.7), and the amplitude,
+   rejection and count of unlocked points read there are those of a beating
+   output, so they move by more than 3 % with any small change. That case
+   stays listed until the circuit locks there.
