@@ -151,15 +151,19 @@ temperatures (start-up at 1.14 V, stress at 1.26 V, the bias rows at -40 and
 4. Electrical characteristics
 -----------------------------
 
-Every figure in this section comes from one run of ``signoff run
-signoff/riolt.toml --release`` on commit 13bcda9 (2026-12-21), which ended
-SIGNOFF PASS. The CI run of commit 840442d, on the same circuit, printed the
-same figure for every row. The four HBT blocks are simulated on their extracted netlists
-(Magic, capacitance only), while the bias block, the trim and the wiring
-between blocks are on schematic transistors and estimates, so the sign-off
-tool calls each row "met on the schematic". The Netlist column says which
-parts each row's bench holds. Typical is the tt corner, and minimum and
-maximum are taken over the corners and conditions that the row runs at.
+Every figure in this section comes from the CI run of commit CIRUN
+(``.ci/run`` on a clean clone with an empty HOME, 2026-12-21), in which
+``signoff run signoff/riolt.toml`` ended SIGNOFF OPEN: every row passed
+except lock_band and output_amplitude at slow process, 1.14 V and 85 C,
+which stand on the list of open items (Section 12). The four HBT blocks are
+simulated on their extracted netlists (Magic, capacitance only, marked C),
+while the bias block, the trim and the wiring between blocks are on
+schematic transistors and estimates, so the sign-off tool calls each row
+"met on the schematic". Section 10 gives the drawn blocks' own rows on RC
+extraction and the comparison of the two extractions. The Netlist column
+says which parts each row's bench holds. Typical is the tt corner (two
+figures are at -40 and 85 C where the row runs at both ends), and minimum
+and maximum are taken over the corners and conditions that the row runs at.
 
 .. list-table::
    :header-rows: 1
@@ -174,81 +178,81 @@ maximum are taken over the corners and conditions that the row runs at.
      - Netlist
    * - Phase error, locked at 24.0 GHz (lock_typical)
      - code 01, peak to peak over the final 40 input periods
-     -
-     - 0.49 deg
-     -
+     - 
+     - 0.55 deg
+     - 
      - at most 10 deg
-     - extracted HBT blocks
+     - extracted HBT blocks (C)
    * - Unlocked points of 23.7 to 24.3 GHz (lock_band)
-     - 7 points, one code a corner
+     - 7 points, one code a corner and temperature end
      - 0
      - 0
-     - 0
-     - 0
-     - extracted HBT blocks
+     - 2 (slow, 85 C)
+     - 0, missed at slow and 85 C
+     - extracted HBT blocks (C)
    * - Lock width, EN = 1 (lock_width)
      - code 01, tt only
-     -
-     - 7.42 %
-     -
+     - 
+     - 7.27 %
+     - 
      - at least 7 %
-     - extracted HBT blocks
+     - extracted HBT blocks (C)
    * - Lock width EN = 0 over EN = 1 (enhancement_ratio)
-     - code 01, tt only (EN = 0 locks over 0.31 %)
-     -
-     - 0.042
-     -
+     - code 01, tt only (EN = 0 locks over 0.47 %)
+     - 
+     - 0.065
+     - 
      - at most 0.667
-     - extracted HBT blocks
+     - extracted HBT blocks (C)
    * - P(3f) - P(f) per side (fundamental_rejection)
-     - worst over the band grid
-     - 46.6 dB (slow)
-     - 53.0 dB
-     - 53.0 dB
+     - worst over the band grid, -40 and 85 C
+     - 42.9 dB (slow, 85 C)
+     - 44.1 / 54.1 dB
+     - 54.1 dB
      - at least 20 dB
-     - extracted HBT blocks
+     - extracted HBT blocks (C)
    * - Output amplitude per side into 150 ohm (output_amplitude)
-     - worst over the band grid
-     - 266 mV (slow)
-     - 312 mV
-     - 406 mV (fast)
-     - at least 250 mV
-     - extracted HBT blocks
+     - worst over the band grid, -40 and 85 C
+     - 122 mV (slow, 85 C); 256 mV (slow, -40 C) elsewhere
+     - 366 / 299 mV
+     - 430 mV (fast, -40 C)
+     - at least 250 mV, missed at slow and 85 C
+     - extracted HBT blocks (C)
    * - Free-running output per side after a 10 ns supply ramp (startup)
      - slow, 1.14 V, -40 and 85 C, no input
-     - 151 mV (85 C)
-     -
-     - 196 mV (-40 C)
+     - 144 mV (85 C)
+     - 
+     - 198 mV (-40 C)
      - at least 100 mV
-     - extracted HBT blocks
+     - extracted HBT blocks (C)
    * - Lock time at 24.0 GHz (mismatch_lock_time)
      - tt, 10 mismatch samples with fixed seeds
-     - 0.13 ns
-     -
-     - 1.50 ns
+     - 0.50 ns
+     - 
+     - 1.38 ns
      - at most 10 ns
-     - extracted HBT blocks
+     - extracted HBT blocks (C)
    * - Supply power, locked at 24.0 GHz (supply_power)
      - tt, 1.2 V, 27 C
-     -
-     - 10.7 mW
-     -
+     - 
+     - 10.5 mW
+     - 
      - at most 30 mW
-     - extracted HBT blocks
+     - extracted HBT blocks (C)
    * - Highest Vce of any npn13G2 (vce_peak)
      - 1.26 V, -40 and 85 C, locked at 23.7, 24.0, 24.3 GHz, both EN
-     - 1.400 V
-     - 1.451 V
-     - 1.456 V (fast, -40 C)
+     - 1.396 V
+     - 1.453 / 1.425 V
+     - 1.469 V (fast, -40 C)
      - at most 1.5 V
-     - extracted HBT blocks
+     - extracted HBT blocks (C)
    * - P(3f) - P(2f) per side (hrr2_mismatch, stretch)
      - tt, 10 mismatch samples
-     - 43.3 dB
-     -
-     - 45.0 dB
+     - 42.7 dB
+     - 
+     - 45.5 dB
      - at least 30 dB
-     - extracted HBT blocks
+     - extracted HBT blocks (C)
    * - Reference after a 10 ms ramp (bias_slow_ramp)
      - every corner, -40 and 85 C
      - 35.1 uA (slow, -40 C)
@@ -265,60 +269,60 @@ maximum are taken over the corners and conditions that the row runs at.
      - schematic, bias alone
    * - Model lock width at 0 dBm (model_lock_width, stretch)
      - tt, parameters fitted at tt
-     -
-     - 7.19 %
-     -
+     - 
+     - 6.88 %
+     - 
      - goal: within 15 % of lock_width
-     - model, fitted on extracted HBT blocks
+     - model, fitted on extracted HBT blocks (C)
    * - Transfer peak of the 16 GHz network (transformer_peak)
      - A to B, core at rest
-     - 15.55 GHz (slow)
-     - 16.00 GHz
-     - 16.50 GHz (fast)
+     - 15.62 GHz (slow)
+     - 16.03 GHz
+     - 16.48 GHz (fast)
      - 15.2 to 16.8 GHz
-     - extracted HBT blocks
+     - extracted HBT blocks (C)
    * - Transfer phase at 16 GHz against v(B) = -v(A) (transformer_phase)
      - core at rest
-     - -13.6 deg (slow)
-     - -3.0 deg
-     - +7.9 deg (fast)
+     - -12.3 deg (slow)
+     - -2.6 deg
+     - +7.4 deg (fast)
      - within 30 deg
-     - extracted HBT blocks
+     - extracted HBT blocks (C)
    * - Distance of every mode from 8, 24 and 32 GHz (transformer_modes)
      - core at rest
      - 31.3 % (fast)
-     - 33.3 %
-     - 35.2 %
+     - 33.1 %
+     - 35.0 %
      - at least 10 %
-     - extracted HBT blocks
+     - extracted HBT blocks (C)
    * - Driven phase of 2f at B against -2f at A (transformer_driven_phase)
      - both pairs at 0 dBm
-     - -7.6 deg (slow)
-     - -6.0 deg
+     - -7.5 deg (slow)
+     - -5.9 deg
      - -4.6 deg
      - within 30 deg
-     - extracted HBT blocks
+     - extracted HBT blocks (C)
    * - Peak collector current of a unit (pairs_peak_current)
      - 0 dBm
-     - 0.77 mA
-     - 0.98 mA
-     - 1.23 mA (slow)
+     - 0.74 mA
+     - 0.95 mA
+     - 1.20 mA (slow)
      - at most 3 mA
-     - extracted HBT blocks
+     - extracted HBT blocks (C)
    * - 3f injection current, EN = 1 over EN = 0 (pairs_enhancement)
      - 0 dBm
-     - 6.42 (slow)
-     - 9.46
-     - 9.60
+     - 6.20 (slow)
+     - 9.08
+     - 9.45
      - at least 1.6
-     - extracted HBT blocks
+     - extracted HBT blocks (C)
    * - Highest base-collector forward bias (saturation)
-     - slow only, locked over the band grid
-     -
-     - 0.434 V
-     -
+     - slow, -40 C, locked over the band grid
+     - 
+     - 0.451 V
+     - 
      - at most 0.5 V
-     - extracted HBT blocks
+     - extracted HBT blocks (C)
    * - Q of the switched trim capacitance (trim_q)
      - 24 GHz
      - 43.3 (slow)
@@ -329,10 +333,10 @@ maximum are taken over the corners and conditions that the row runs at.
    * - Supply less the highest bias node (bias_headroom)
      - slow, -40 and 85 C
      - 0.188 V (-40 C)
-     -
+     - 
      - 0.232 V
      - at least 0.15 V
-     - extracted HBT blocks
+     - extracted HBT blocks (C)
    * - Ring of the reference after a supply step (bias_ring)
      - every corner
      - 0 %
@@ -359,7 +363,11 @@ doc/lock_power_check.csv) with the model fitted at each corner, and the
 transistor points are the lockrange bench at -6, 0 and +3 dBm on the
 extracted HBT blocks (and at 0 dBm at slow and fast). The model was run on
 the sources of commit f114a37, and the transistors on the same circuit,
-whose design, layout and benches are unchanged since commit 60eb6e5.
+whose design, layout and benches are unchanged since commit 60eb6e5. Both
+were made on the HBT blocks as first drawn, before the ground plane of
+Section 10, and have not been run again on the redrawn blocks, where the CI
+run of Section 4 gives 7.27 % on the transistors and 6.88 % on the model at
+0 dBm and typical.
 
 .. list-table::
    :header-rows: 1
@@ -438,12 +446,13 @@ bisection searches 20 % either side of the centre, so a width near 40 %
 The trim switches cmim legs onto the tank, so code 00 runs highest and each
 step lowers the frequency by about 2 %. The band bench free-runs every code,
 takes the code nearest 24.0 GHz and locks over the seven points of the band
-with it. The free-running frequencies and the codes used are listed below,
-from the sign-off run of Section 4.
+with it, at -40 and 85 C at each corner's process and supply. The
+free-running frequencies and the codes used are listed below, from the CI
+run of Section 4.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 11 11 11 11 12 22
+   :widths: 22 10 10 10 10 10 14 14
 
    * - Corner
      - 00
@@ -452,46 +461,76 @@ from the sign-off run of Section 4.
      - 11
      - Code used
      - Offset from 24.0 GHz
-   * - tt, 1.2 V, 27 C
-     - 24.71 GHz
-     - 24.20 GHz
-     - 23.67 GHz
-     - 23.23 GHz
+     - Unlocked points
+   * - tt, 1.2 V, -40 C
+     - 24.88 GHz
+     - 24.36 GHz
+     - 23.82 GHz
+     - 23.36 GHz
+     - 10
+     - -0.75 %
+     - 0
+   * - tt, 1.2 V, 85 C
+     - 24.61 GHz
+     - 24.11 GHz
+     - 23.59 GHz
+     - 23.14 GHz
      - 01
-     - +0.84 %
+     - +0.45 %
+     - 0
    * - slow, 1.14 V, -40 C
-     - 23.99 GHz
-     - 23.46 GHz
-     - 22.91 GHz
-     - 22.44 GHz
+     - 24.10 GHz
+     - 23.55 GHz
+     - 22.99 GHz
+     - 22.52 GHz
      - 00
-     - -0.02 %
-   * - fast, 1.26 V, 85 C
-     - 25.38 GHz
-     - 24.94 GHz
-     - 24.47 GHz
-     - 24.06 GHz
+     - +0.40 %
+     - 0
+   * - slow, 1.14 V, 85 C
+     - 23.83 GHz
+     - 23.30 GHz
+     - 22.76 GHz
+     - 22.30 GHz
+     - 00
+     - -0.72 %
+     - 2 (24.2, 24.3 GHz)
+   * - fast, 1.26 V, -40 C
+     - 25.72 GHz
+     - 25.23 GHz
+     - 24.72 GHz
+     - 24.28 GHz
      - 11
-     - +0.24 %
+     - +1.14 %
+     - 0
+   * - fast, 1.26 V, 85 C
+     - 25.35 GHz
+     - 24.91 GHz
+     - 24.43 GHz
+     - 24.02 GHz
+     - 11
+     - +0.09 %
+     - 0
 
-Every point from 23.7 to 24.3 GHz locks at the three corners with the code
-in the table. The largest phase error of the grid is 5.3 degrees peak to
-peak, at fast and 23.7 GHz, because the code's free-running frequency lies
-1.5 % above that point, and the margin there is thin. The lowest output of
-the grid is 266 mV per side (slow, 23.7 GHz). The host chooses the code per
-part, for example from a frequency count of the free-running output with
-the reference off.
+Every point from 23.7 to 24.3 GHz locks with the code in the table at every
+corner and temperature end except slow process at 1.14 V and 85 C, where no
+code lies above 23.83 GHz and 24.2 and 24.3 GHz do not lock (122 mV at an
+unlocked point). The fast corner locks only from about -1.3 % to +1.1 % of
+the code's free-running frequency, so code 11 at fast and 85 C must sit
+within about 0.1 % of 24.03 GHz, and the margin there is thin. The lowest
+output of a locked grid is 256 mV per side (slow, -40 C, 23.7 GHz). The
+host chooses the code per part, for example from a frequency count of the
+free-running output with the reference off.
 
 .. image:: trim_codes.png
-   :alt: Free-running frequency of each trim code at three corners
+   :alt: Free-running frequency of each trim code at three corners and both temperature ends
 
 7. Start-up and lock time
 -------------------------
 
 With the reference off and the supply ramped from 0 to 1.14 V in 10 ns,
-the oscillator starts from the noise of its tank and swings 151 mV per side
-at the output after 40 ns at slow and 85 C, and 196 mV at slow and -40 C
-(row startup). The bias reference reads 36.7 uA at -40 C and 50.6 uA at
+the oscillator starts from the noise of its tank and swings 144 mV per side
+at the output after 40 ns at slow and 85 C, and 198 mV at slow and -40 C
+(row startup). The bias reference reads 36.7 uA at -40 C and 50.5 uA at
 85 C in the same runs, so the start-up circuit has left its zero-current
 state. After a 10 ms ramp the reference reaches 35.1 uA at worst (row
 bias_slow_ramp, slow and -40 C), and its loop keeps 91.4 degrees of phase
@@ -501,9 +540,9 @@ Lock time is the time from the moment the reference is applied to the end
 of the first input period after which the 3f phase stays within 5 degrees
 of its final mean. The reference is applied 2 ns after the oscillator has
 started from its operating point. Over ten mismatch samples at the typical
-corner, locked at 24.0 GHz, the lock time lies between 0.13 and 1.50 ns
+corner, locked at 24.0 GHz, the lock time lies between 0.50 and 1.38 ns
 (row mismatch_lock_time). The output spectrum and the locked
-transient below come from the lock24 run of the same sign-off run: the
+transient below come from the lock24 run of the same CI run: the
 third harmonic carries all but a negligible part of the output power, and
 the 3f phase settles within a few input periods.
 
@@ -519,9 +558,9 @@ the 3f phase settles within a few input periods.
 Ten mismatch samples with fixed seeds are run at the typical corner, locked
 at 24.0 GHz with code 01 (bench locktime). Matched units are separate
 instances, so each draws its own mismatch. Every sample locked. The lock
-time lies between 0.13 and 1.50 ns against the limit of 10 ns, and the
-second harmonic lies 43.3 to 45.0 dB under the third on each side, against
-the stretch row's 30 dB. The 16 GHz tone on each output is common mode, and
+time lies between 0.50 and 1.38 ns against the limit of 10 ns, and the
+second harmonic lies 42.7 to 45.5 dB under the third on each side, against
+the stretch row's 30 dB (CI run of Section 4). The 16 GHz tone on each output is common mode, and
 the buffer's centre-tapped coils short it.
 
 9. Device stress
@@ -531,8 +570,9 @@ The stress bench locks at 23.7, 24.0 and 24.3 GHz in both EN states, and
 switches enhancement on with the reference present, at 1.26 V and at -40 and
 85 C at every corner. The highest collector-emitter voltage over those runs
 is listed below, with the highest base-collector forward bias that the same
-runs printed. Every highest Vce falls in the injection pair (Q3/Q4), which
-sits on the tank, and every highest forward bias in the buffer.
+runs printed (CI run of Section 4). Every highest Vce falls in the injection
+pair (Q3/Q4), which sits on the tank, and every highest forward bias in the
+buffer.
 
 .. list-table::
    :header-rows: 1
@@ -545,64 +585,75 @@ sits on the tank, and every highest forward bias in the buffer.
      - Run of the highest Vce
    * - tt, -40 C
      - 10
-     - 1.451 V
-     - 0.451 V
+     - 1.453 V
+     - 0.466 V
      - EN = 1, 24.3 GHz
    * - tt, 85 C
      - 01
-     - 1.420 V
-     - 0.346 V
-     - EN = 1, 24.0 GHz
+     - 1.425 V
+     - 0.355 V
+     - EN = 1, 24.3 GHz
    * - slow, -40 C
      - 00
-     - 1.435 V
-     - 0.343 V
-     - EN = 1, 23.7 GHz
+     - 1.445 V
+     - 0.364 V
+     - EN = 1, 24.0 GHz
    * - slow, 85 C
      - 00
-     - 1.400 V
-     - 0.209 V
+     - 1.396 V
+     - 0.224 V
      - EN = 1, 24.3 GHz
    * - fast, -40 C
      - 11
-     - 1.456 V
-     - 0.546 V
+     - 1.469 V
+     - 0.558 V
      - EN = 1, 24.3 GHz
    * - fast, 85 C
      - 11
-     - 1.428 V
-     - 0.446 V
-     - EN = 1, 23.7 GHz
+     - 1.432 V
+     - 0.449 V
+     - EN = 1, 24.3 GHz
 
-The row vce_peak (at most 1.5 V) is met with 44 mV to spare. The
+The row vce_peak (at most 1.5 V) is met with 31 mV to spare. The
 base-collector rule of the headroom budget (at most 0.5 V) is a row at the
-slow corner, where it holds at 0.434 V over the band grid. At the stress
-bench's fast corner and -40 C the buffer reaches 0.546 V, and at the
-crossings of Section 12 it reaches up to 0.595 V. Those cases are printed
-but are not rows, and they stand on the list of open items.
+slow corner and -40 C, where it holds at 0.451 V over the band grid. At the
+stress bench's fast corner and -40 C the buffer reaches 0.558 V, and at the
+crossings of Section 12 it reached up to 0.595 V on the blocks as first
+drawn. Those cases are printed but are not rows, and they stand on the list
+of open items.
 
 10. Layout of the core
 ----------------------
 
 The four HBT blocks are drawn by one KLayout script, layout/riolt_core.py,
-from the kit's fixed npn13G2 cell and its cmim, rppd and ptap1 PCells,
-placed one at a time, with every device size read from the block's
-schematic. Each pair's four units sit in one row, interleaved A B B A with a
-dummy at each end, so that both sides of a pair share one centroid. The
-collectors are strapped upwards and the bases downwards, each side on its
-own Metal2 tracks, and the TP and TN straps run apart. The picture below is
-written by the same script.
+from the kit's fixed npn13G2 cell and its cmim, rppd and ptap1 PCells, with
+every device size read from the block's schematic. Each pair's four units
+sit in one row, interleaved A B B A about the pair's axis with a dummy and a
+substrate tie at each end, so that both sides of a pair share one centroid.
+The two sides are drawn as mirror images, with lines of equal length, and
+each matched resistor and cap sits at the mirror place of its partner. Every
+block is drawn over a Metal4 ground plane that keeps clear of other nets'
+Metal3, Metal4 and Metal5 and has 2 um holes every 20 um (rule Slt.c). Every
+ground point (resistor ends, cap plates, substrate ties, dummies) is stacked
+straight into the plane through cut arrays, never through a dummy, and every
+cut is an array on one grid for the block. The push-push and buffer emitters
+each have a resistor of their own under their unit, and in the buffer a
+bypass cap of their own beside it, so that no emitter strap crosses the row.
+The oscillator's tank nodes run on TopMetal1 strips at the row ends, which
+carry the tank and cross-coupling caps. The picture below is written by the
+same script.
 
 .. image:: riolt_core.png
    :alt: The four drawn blocks of the core
 
 The blocks and their checks are listed below, from ``signoff run
-signoff/riolt_core.toml`` on commit f114a37, which ended SIGNOFF PASS (DRC,
-LVS and extraction by the sign-off tool, capacitance only). Each block also
-has one row of its own on its extracted netlist, at the drawn core's three
-corners (tt; ss at 1.14 V and -40 C; ff at 1.26 V and 85 C), and the two
-planted layout faults (one unit strapped to the other side's collector, and
-one swapped unit that only the centroid test sees) were caught.
+signoff/riolt_core.toml`` in the CI run of Section 4, which ended SIGNOFF
+PASS. Each block's own row runs on Magic's RC extraction, so the wire
+resistance is in its figure, at the drawn core's three corners (tt; ss at
+1.14 V and -40 C; ff at 1.26 V and 85 C). The three planted layout faults
+(one unit strapped to the other side's collector, one unit swapped in the
+interleave and one base resistor moved 1.5 um off its mirror place) were
+caught, the first by LVS and the others by the centroid test.
 
 .. list-table::
    :header-rows: 1
@@ -612,37 +663,78 @@ one swapped unit that only the centroid test sees) were caught.
      - Area
      - DRC
      - LVS
-     - Row on the extracted block (worst)
+     - Row on the RC-extracted block (worst)
    * - riolt_pushpush
-     - 8684 um2
+     - 5121 um2
      - clean
      - match
-     - unit peak current at 0 dBm, at most 3 mA (1.69 mA, slow)
+     - unit peak current at 0 dBm, at most 3 mA (1.63 mA, slow)
    * - riolt_inject
-     - 6100 um2
+     - 3516 um2
      - clean
      - match
-     - unit peak current at 0 dBm, at most 3 mA (0.51 mA, slow)
+     - unit peak current at 0 dBm, at most 3 mA (0.52 mA, slow)
    * - riolt_osc
-     - 10300 um2
+     - 6294 um2
      - clean
      - match
-     - free-running tank swing per side, at least 50 mV (393 mV, slow)
+     - free-running tank swing per side, at least 50 mV (447 mV, slow)
    * - riolt_buffer
-     - 35841 um2
+     - 21481 um2
      - clean
      - match
      - output per side into 150 ohm at 23.7 and 24.3 GHz, at least 250 mV
-       (274 mV, slow)
+       (269 mV, slow)
+
+The resistance of the paths that the degeneration and the ground return
+depend on, read from the RC extraction, is below. Each figure holds the
+rppd head's contact (about 7.5/w ohm a head, w in um), which is part of the
+resistor. Magic puts no resistance on the wire into an npn13G2, so the
+strap from each unit to its stack is estimated from the geometry (about
+0.1 ohm).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Block
+     - Path and resistance
+     - Share of the resistor fed
+   * - riolt_pushpush
+     - each emitter to its 20 ohm resistor 0.98 to 1.03 ohm, its ground end
+       to VSS 0.71 to 0.77 ohm, of which about 0.7 ohm a head is contact
+     - 1.5 % of wiring
+   * - riolt_inject
+     - the four emitters to C_B and to the damping branch (node B) 0.54 ohm,
+       equal for both sides
+     - not a resistor
+   * - riolt_osc
+     - emitter strap to the 150 ohm tail 1.6 ohm with about 1.9 ohm more in
+       the head
+     - under 1 %
+   * - riolt_buffer
+     - each emitter to its bypass cap 0.21 ohm, to its 40 ohm resistor
+       1.41 ohm and its ground end to VSS 1.52 ohm, of which 1.27 ohm a head
+       is contact and pad
+     - 0.5 % of wiring
+
+``make rccheck`` (doc/rc_check.py, which writes doc/rc_check.csv) runs
+lock24 at typical, band at slow and 85 C and each block's own bench at slow
+on both extractions of the same layout. Its last run, on commit 3cd2f86,
+whose circuit and layout the CI run signed off, moved every figure by less
+than 3 % except the fundamental rejection (-8.4 %) and the amplitude
+(-6.6 %) at slow and 85 C, both read at the two unlocked points of that
+corner, where the output beats. At typical the amplitude moved by -2.9 %,
+the rejection by -2.6 % and the power by -1.3 %. Part of each move is not
+wiring: Magic puts about 7.5/w ohm on each rppd head, where the kit's model,
+flagged as extracted, takes off 4.5/w, so every rppd reads about 6/w ohm
+higher on RC than on capacitance.
 
 Every row of Section 4 whose bench holds one of these blocks simulates its
-extracted netlist. The coils and the transformer stay lumped models outside
-the drawn core, because the extraction gives capacitance only. The bias
-block, the trim and the wiring between the blocks are not drawn, so the top
-level carries an estimate of 15 fF a tank side for that wiring. A project
-test (tests/test_centroid.py) traces each unit's base in the built GDS and
-checks that the two sides of every pair share one centroid, which neither
-DRC nor LVS sees.
+capacitance-only extraction. The coils and the transformer stay lumped
+models outside the drawn core, because Magic extracts no inductance. The
+bias block, the trim and the wiring between the blocks are not drawn, so
+the top level carries an estimate of 15 fF a tank side for that wiring.
 
 11. Behavioural model
 ---------------------
@@ -766,9 +858,11 @@ the swing, and the fit holds the describing function within 0.3 % rms from
 injection current over -10 to +6 dBm at 7.6 to 8.5 GHz, where it was fitted.
 
 The goal model_agreement asks the model's lock width at 0 dBm, fitted at
-the typical corner, to lie within 15 % of the transistors'. In the sign-off
-run of Section 4 the model gave 7.19 % against the transistors'
-7.42 %, which is 3.1 % apart.
+the typical corner, to lie within 15 % of the transistors'. In the CI run
+of Section 4, on the redrawn blocks, the model gave 6.88 % against the
+transistors' 7.27 %, which is 5.4 % apart. The table above and the
+fault's figures below were made on the blocks as first drawn and have not
+been run again.
 
 The planted fault reversed_winding winds L_S the other way. In a patched
 copy the xfmr_ac bench read a transfer phase of 177 degrees, against the
@@ -782,10 +876,11 @@ frequency changed, and the model's lock width fell from 7.19 % to 4.85 %.
 12. Not met and not built
 -------------------------
 
-The sign-off run of Section 4 met every row of the specification, the goal
-model_agreement and both planted circuit faults, and ended SIGNOFF PASS with
-``--release``. The drawn core's configuration, signoff/riolt_core.toml,
-passed as well. The items below are not met or not built. Each stands on the
+The CI run of Section 4 met every row of the specification, the goal
+model_agreement and both planted circuit faults, except lock_band and
+output_amplitude at slow process, 1.14 V and 85 C, and ended SIGNOFF OPEN.
+The drawn core's configuration, signoff/riolt_core.toml, ended SIGNOFF PASS.
+The items below are not met or not built. Each stands on the
 project's list of open items (signoff/pending), which CI prints, except
 where the text says that it is only a note.
 
@@ -801,17 +896,28 @@ where the text says that it is only a note.
        drawn. The top level carries 15 fF a tank side as an estimate of that
        wiring, and bias and trim are simulated on schematic transistors.
      - assembled_core
-   * - Trim range at slow, 1.14 V, 85 C
-     - Code 00, the top of the range, free-runs at 23.73 GHz, so the points
-       from 24.1 to 24.3 GHz do not lock and the output falls to 112 mV at an
-       unlocked point (band, make crossings, extracted blocks).
-     - crossing_slow_hot
+   * - Band at slow, 1.14 V, 85 C
+     - Code 00, the top of the range, free-runs at 23.83 GHz, so 24.2 and
+       24.3 GHz do not lock and the output falls to 122 mV at an unlocked
+       point (band in CI, extracted blocks, capacitance only). Every other
+       corner and temperature end locks all seven points.
+     - riolt:spec:lock_band, riolt:spec:output_amplitude
+   * - RC against capacitance at slow, 85 C
+     - make rccheck moves the rejection by -8.4 % and the amplitude by
+       -6.6 % there, both read at the unlocked points; every other figure
+       moves by less than 3 %.
+     - rc_check_slow_hot
    * - Buffer forward bias when cold
-     - At 1.14 V and -40 C the buffer's base-collector junction reaches
+     - At 1.14 V and -40 C the buffer's base-collector junction reached
        0.517 V at typical and 0.595 V at fast process, over the 0.5 V of the
-       headroom rule (band, make crossings). The row at the slow corner
-       holds at 0.434 V.
+       headroom rule (band, make crossings, on the blocks as first drawn).
+       The row at the slow corner holds at 0.451 V.
      - crossing_saturation
+   * - Crossings, lock range against power and model fits on the redrawn
+       blocks
+     - make crossings and make lockpower were last run on the blocks as
+       first drawn, before the ground plane, and have not been run again.
+     - note only
    * - Model with enhancement off at 0 dBm
      - The model does not settle into lock within the bench's window at
        EN = 0 and 0 dBm, where the transistors lock over 0.31 %. Above
@@ -829,5 +935,6 @@ where the text says that it is only a note.
      - The goal holds the model to the transistors at typical only. At
        slow the model's lock width at 0 dBm is 22 % narrower (17.0 % against
        21.9 %) and at fast 20 % wider (2.81 % against 2.35 %), where its
-       injection fit leaves 22 % and 5 % rms error.
+       injection fit leaves 22 % and 5 % rms error (make lockpower, on the
+       blocks as first drawn).
      - note only
