@@ -151,7 +151,7 @@ temperatures (start-up at 1.14 V, stress at 1.26 V, the bias rows at -40 and
 4. Electrical characteristics
 -----------------------------
 
-Every figure in this section comes from the CI run of commit CIRUN
+Every figure in this section comes from the CI run of commit b56cb8d
 (``.ci/run`` on a clean clone with an empty HOME, 2026-12-21), in which
 ``signoff run signoff/riolt.toml`` ended SIGNOFF OPEN: every row passed
 except lock_band and output_amplitude at slow process, 1.14 V and 85 C,

@@ -389,7 +389,10 @@ at the corner given.
    30 um without slits. The plane now has 2 um holes every 20 um, each left
    out where a cut or another Metal4 shape is near. A Via4 array under a
    large MIM also fills its holes, so the 57 um bypass caps reach the plane
-   through Via4 bands beside the plate instead.
+   through Via4 bands beside the plate instead. In the push-push block a hole
+next to the corner of a keepout left a Metal4 strip narrower than rule M4.a
+allows; the plane now drops every piece narrower than 0.6 um, and the
+damping resistor was moved off the hole.
 
 9.4 Plane cut off by keepouts
    The plane keeps clear of signal Metal3 and Metal5. In the push-push block

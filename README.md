@@ -58,7 +58,7 @@ their extracted netlists (Magic, capacitance only). The bias block and the
 trim stay on schematic transistors, and the wiring between blocks is the top
 level's estimate, so the sign-off tool calls each row "met on the
 schematic". Every figure in this section comes from the CI run of commit
-CIRUN (`.ci/run` on a clean clone with an empty HOME, 2026-12-21), in
+b56cb8d (`.ci/run` on a clean clone with an empty HOME, 2026-12-21), in
 which `signoff run signoff/riolt.toml` ended SIGNOFF OPEN: every row, the
 goal model_agreement and both planted circuit faults passed, except
 lock_band and output_amplitude at slow process, 1.14 V and 85 C, which
@@ -352,8 +352,8 @@ point does not lock, which added 7 runs at slow and 85 C.
 | buffer_drive (riolt_core, RC) | the drawn core's three corners | 3 | 14.0 | 0.7 |
 | all benches | | 284 | | 57.7 |
 
-The CI run of commit CIRUN (`.ci/run` on a clean clone with an empty HOME,
-2026-12-21) took CIWALL minutes on 8 cores and CICPU CPU minutes, pip,
+The CI run of commit b56cb8d (`.ci/run` on a clean clone with an empty HOME,
+2026-12-21) took 9.4 minutes on 8 cores and 69.0 CPU minutes (68.5 user, 0.5 system), pip,
 layout, model, DRC, LVS, extraction, faults and unit tests included, under the
 150 CPU minutes of the budget. The per-run CPU is less than half of what the
 first drawn blocks took (band 16.3 s against 39.5 s a run), because the
