@@ -391,8 +391,8 @@ at the corner given.
    large MIM also fills its holes, so the 57 um bypass caps reach the plane
    through Via4 bands beside the plate instead. In the push-push block a hole
 next to the corner of a keepout left a Metal4 strip narrower than rule M4.a
-allows; the plane now drops every piece narrower than 0.6 um, and the
-damping resistor was moved off the hole.
+allows. The damping resistor's ground stack now sits beside that place, and
+the plane leaves out every hole near another Metal4 shape.
 
 9.4 Plane cut off by keepouts
    The plane keeps clear of signal Metal3 and Metal5. In the push-push block
