@@ -27,10 +27,11 @@ LAYERS = {"M1": 8, "V1": 19, "M2": 10, "V2": 29, "M3": 30, "V3": 49, "M4": 50,
           "V4": 66, "M5": 67, "TV1": 125, "TM1": 126}
 METALS = ["M1", "M2", "M3", "M4", "M5", "TM1"]
 CUT = {"M1": "V1", "M2": "V2", "M3": "V3", "M4": "V4", "M5": "TV1"}
-# size, space, space in arrays over 3 x 3, enclosure by the lower and upper metal
-CUT_RULE = {"V1": (0.19, 0.22, 0.29, 0.05, 0.05), "V2": (0.19, 0.22, 0.29, 0.05, 0.05),
-            "V3": (0.19, 0.22, 0.29, 0.05, 0.05), "V4": (0.19, 0.22, 0.29, 0.05, 0.05),
-            "TV1": (0.42, 0.42, 0.42, 0.10, 0.42)}
+# size, space in arrays over 3 x 3 (used for every array), enclosure by the
+# lower and upper metal
+CUT_RULE = {"V1": (0.19, 0.29, 0.05, 0.05), "V2": (0.19, 0.29, 0.05, 0.05),
+            "V3": (0.19, 0.29, 0.05, 0.05), "V4": (0.19, 0.29, 0.05, 0.05),
+            "TV1": (0.42, 0.42, 0.10, 0.42)}
 TEXT = 25
 PLANE_GAP = 0.8                 # ground plane to any other Metal4
 
@@ -110,7 +111,7 @@ class Block:
         """Cut array from metal lower to the next, filling the box. Cuts sit
         on one grid for the whole block, so overlapping arrays share cuts."""
         cut = CUT[lower]
-        size, _, space, low, high = CUT_RULE[cut]
+        size, space, low, high = CUT_RULE[cut]
         enclosure = max(low, high)
         pitch = size + space
         x1, x2, y1, y2 = min(x1, x2) + enclosure, max(x1, x2) - enclosure, min(y1, y2) + enclosure, max(y1, y2) - enclosure
@@ -144,8 +145,8 @@ class Block:
     def label(self, net, layer, x, y):
         self.labels.append((net, layer, x, y))
 
-    def place(self, cell, x, y, rotation=0, mirror=False):
-        self.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, mirror, x, y)))
+    def place(self, cell, x, y, rotation=0):
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, False, x, y)))
 
     def device(self, name, model):
         nodes, found, params = self.devices[name]
@@ -305,6 +306,18 @@ def units(block, names):
         block.ptap(x, -1.0)
 
 
+def base_bias(block, sides, top, bias, net):
+    """Each side's base resistor hung from y = top, its upper head dropped to
+    that side's base line and its lower head to the bias track (y, width)."""
+    _, l = block.size(sides[0][0])
+    for name, x, line in sides:
+        low, high = block.rppd(name, x, top - l - 1.43, pad=1.0, wide=0.3)
+        block.drop(x, high[1], line, 1.6)
+        block.drop(x, low[3], bias, 1.6)
+    block.track(bias[0], -16.8, 16.8, bias[1])
+    block.label(net, "M2", 0.0, bias[0])
+
+
 def riolt_osc(block):
     units(block, [None, "xq5a", "xq6a", "xq6b", "xq5b", None])
     block.stack("M2", "M3", OUTER[0] - EMITTER, -EMITTER, OUTER[1] + EMITTER, EMITTER, "EO")
@@ -366,14 +379,7 @@ def riolt_osc(block):
     block.label("VSS", "M4", 0.0, (low[1] + low[3]) / 2)
 
     # base bias
-    vbosc = (-18.6, 1.0)
-    _, l = block.size("xrbp")
-    for name, x, line in (("xrbp", 16.0, bp), ("xrbn", -16.0, bn)):
-        low, high = block.rppd(name, x, -8.6 - l - 1.43, pad=1.0, wide=0.3)
-        block.drop(x, high[1], line, 1.6)
-        block.drop(x, low[3], vbosc, 1.6)
-    block.track(vbosc[0], -16.8, 16.8, vbosc[1])
-    block.label("VBOSC", "M2", 0.0, vbosc[0])
+    base_bias(block, (("xrbp", 16.0, bp), ("xrbn", -16.0, bn)), -8.6, (-18.6, 1.0), "VBOSC")
 
     # feed resistor and its bypass above
     _, l = block.size("xrtf")
@@ -437,14 +443,7 @@ def riolt_pushpush(block):
         block.label(nodes[0], "TM1", side * cap_x, -3.2 - w / 2)
 
     # base bias from VBPP below the bar
-    vbpp = (-21.2, 1.0)
-    _, l = block.size("xrb1")
-    for name, x, track in (("xrb1", -16.0, b1), ("xrb2", 16.0, b2)):
-        low, high = block.rppd(name, x, -6.2 - l - 1.43, pad=1.0, wide=0.3)
-        block.drop(x, high[1], track, 1.6)
-        block.drop(x, low[3], vbpp, 1.6)
-    block.track(vbpp[0], -16.8, 16.8, vbpp[1])
-    block.label("VBPP", "M2", 0.0, vbpp[0])
+    base_bias(block, (("xrb1", -16.0, b1), ("xrb2", 16.0, b2)), -6.2, (-21.2, 1.0), "VBPP")
 
     # C_A and the damping branch on the A track
     w, _ = block.size("xca")
