@@ -468,3 +468,11 @@ the plane leaves out every hole near another Metal4 shape.
    rejection and count of unlocked points read there are those of a beating
    output, so they move by more than 3 % with any small change. That case
    stays listed until the circuit locks there.
+
+9.9 Fault builds racing in the kit's PCell library
+   A CI run failed the planted fault moved_resistor because its layout build
+   stopped with "No such file or directory: /tmp/bondpad_code_pre.py". The
+   kit's PCell library writes and deletes files of fixed names in the temp
+   folder while it loads, and the sign-off tool builds the planted faults'
+   copies side by side, so two builds raced on one file. The layout script
+   now gives each run a temp folder of its own before the library loads.

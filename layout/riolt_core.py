@@ -4,15 +4,25 @@
 # Run with $PYTHON_EXE from the project's root: writes build/gds/CELL.gds for
 # each block and doc/riolt_core.png. Device sizes are read from
 # design/CELL.spice, so the drawing follows the schematic when it is retuned.
+import atexit
 import math
 import os
 from pathlib import Path
 import re
+import shutil
 import sys
+import tempfile
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 sys.path[:0] = [str(KIT / "libs.tech/klayout/python"),
                 str(KIT / "libs.tech/klayout/python/pycell4klayout-api/source/python")]
+
+# The kit's PCell library writes and deletes fixed-name files in the temp
+# folder while it loads, so runs side by side (the planted faults' builds)
+# each get a folder of their own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="riolt_layout_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
+
 import klayout.db as db                                     # noqa: E402
 sys.modules["pya"] = db
 import sg13g2_pycell_lib                                    # noqa: E402,F401
