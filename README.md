@@ -355,7 +355,10 @@ point does not lock, which added 7 runs at slow and 85 C.
 The CI run of commit b56cb8d (`.ci/run` on a clean clone with an empty HOME,
 2026-12-21) took 9.4 minutes on 8 cores and 69.0 CPU minutes (68.5 user, 0.5 system), pip,
 layout, model, DRC, LVS, extraction, faults and unit tests included, under the
-150 CPU minutes of the budget. The per-run CPU is less than half of what the
+150 CPU minutes of the budget. The CI run of commit 5e2cc39, which changed
+only how the layout script is written and its temp folder (the GDS is the
+same), took 9.9 minutes and 73.3 CPU minutes and printed the same figure for
+every row. The per-run CPU is less than half of what the
 first drawn blocks took (band 16.3 s against 39.5 s a run), because the
 ground plane leaves far fewer coupling capacitors between signal nets in the
 extracted netlists. The per-run figures of the table include the extraction
