@@ -7,6 +7,7 @@
 .param f_in = 8e9  t_on = 2n  amp = 0.447
 .param en0 = 1  en = 1  t_en = 1n
 .param trim1 = 0  trim0 = 1
+.param t_trim = 1  dt_trim = 1n
 .csparam f_in = {f_in}
 .csparam t_on = {t_on}
 .csparam vdd = {vdd}

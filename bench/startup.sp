@@ -7,6 +7,7 @@
 .param f_in = 8e9  t_on = 1  amp = 0
 .param en0 = 1  en = 1  t_en = 1n
 .param trim1 = 0  trim0 = 1
+.param t_trim = 1  dt_trim = 1n
 .param t_ramp = 10n  t_read = 40n  t_window = 1n
 .csparam t_read = {t_read}
 .csparam t_window = {t_window}

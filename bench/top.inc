@@ -2,7 +2,7 @@
 * top.inc -- tripler with its sources, loads and tank noise
 * ==============================================================================
 * Expects the supply node vdd and the parameters f_in, t_on, amp, en0, en,
-* t_en, trim1 and trim0.
+* t_en, trim1, trim0, t_trim and dt_trim.
 
 xdut  vdd 0 inp inn outp outn en trim1 trim0  riolt
 
@@ -26,8 +26,12 @@ rln   loadn 0      150
 * Control pins
 * ------------------------------------------------------------------------------
 ven   en    0  pwl(0 {en0 * vdd} {t_en} {en0 * vdd} {t_en + 100p} {en * vdd})
-vtr1  trim1 0  {trim1 * vdd}
-vtr0  trim0 0  {trim0 * vdd}
+* From t_trim on, TRIM0 toggles at t_trim and t_trim + 2 dt_trim and TRIM1 at
+* t_trim + dt_trim, so code 00 steps through 01, 11 and 10, one bit at a
+* time. A run that holds its code puts t_trim past its end.
+vtr1  trim1 0  pwl(0 {trim1 * vdd} {t_trim + dt_trim} {trim1 * vdd} {t_trim + dt_trim + 100p} {(1 - trim1) * vdd})
+vtr0  trim0 0  pwl(0 {trim0 * vdd} {t_trim} {trim0 * vdd} {t_trim + 100p} {(1 - trim0) * vdd}
++                  {t_trim + 2 * dt_trim} {(1 - trim0) * vdd} {t_trim + 2 * dt_trim + 100p} {trim0 * vdd})
 
 * ------------------------------------------------------------------------------
 * Tank noise

@@ -13,6 +13,7 @@
 .param f_in = 8e9  t_on = 1  amp = 0
 .param en0 = 1  en = 1  t_en = 1n
 .param trim1 = 0  trim0 = 1
+.param t_trim = 1  dt_trim = 1n
 
 vdd     vdd    0      {vdd}
 .include bench/top.inc

@@ -20,6 +20,15 @@ TARGET_GHZ = 24.0
 FREE_STOP = 5e-9
 FREE_FROM = 2e-9
 LOCK_ON = 2e-9
+EDGE_DBM = -3.0
+EDGE_GHZ = [BAND_GHZ[0], BAND_GHZ[-1]]
+
+# One free-running run steps TRIM one bit at a time, so each step settles
+# from a single switched leg. The first code also holds the core's start-up.
+STEPPED_CODES = ["00", "01", "11", "10"]
+TRIM_FIRST = 3e-9
+TRIM_STEP = 2.5e-9
+FREE_WINDOW = 1e-9
 LOCK_STOP = 12e-9
 STRESS_ON = 2e-9
 STRESS_STOP = 8e-9
@@ -44,10 +53,13 @@ def note(text):
     print(f"note: {text}", flush=True)
 
 
-def params(code, f_in=8e9, amp=AMP_0DBM, en=1, en0=None, t_on=LOCK_ON, t_en=1e-9):
+def params(code, f_in=8e9, amp=AMP_0DBM, en=1, en0=None, t_on=LOCK_ON, t_en=1e-9, t_trim=1.0):
+    """Deck parameters of one run. TRIM holds code until t_trim, then steps
+    through STEPPED_CODES every TRIM_STEP (bench/top.inc)."""
     trim1, trim0 = CODES[code]
     return {"f_in": f"{f_in:.9g}", "t_on": f"{t_on:.6g}", "amp": amp, "en0": en if en0 is None else en0,
-            "en": en, "t_en": f"{t_en:.6g}", "trim1": trim1, "trim0": trim0}
+            "en": en, "t_en": f"{t_en:.6g}", "trim1": trim1, "trim0": trim0,
+            "t_trim": f"{t_trim:.6g}", "dt_trim": f"{TRIM_STEP:.6g}"}
 
 
 # ------------------------------------------------------------------------------
@@ -66,44 +78,106 @@ def free_running(setting, codes, prefix):
     return found
 
 
+def stepped_windows():
+    """(start, stop) of each code's window in the stepped run, the last
+    FREE_WINDOW of its step."""
+    ends = [TRIM_FIRST + index * TRIM_STEP for index in range(len(STEPPED_CODES))]
+    return [(end - FREE_WINDOW, end) for end in ends]
+
+
+def stepped_free_running(setting, prefix):
+    """Free-running frequency of every code from one run stepping TRIM."""
+    windows = stepped_windows()
+    run = Run(f"{prefix}_free", params(STEPPED_CODES[0], amp=0, en=1, t_trim=TRIM_FIRST), windows[-1][1],
+              measure.OUTPUTS)
+    found = {}
+    for code, (frequency, swing) in zip(STEPPED_CODES, measure.free_windows(command.simulate(setting, run), windows)):
+        if swing < LEAST_SWING:
+            raise tones.MeasureError(f"code {code} swings {swing * 1e3:.1f} mV per side, so it does not oscillate")
+        found[code] = frequency
+        note(f"code {code} free-runs at {frequency / 1e9:.3f} GHz, {swing * 1e3:.0f} mV per side")
+    return found
+
+
 def nearest_codes(frequencies):
     return sorted(frequencies, key=lambda code: abs(frequencies[code] - TARGET_GHZ * 1e9))
 
 
 # ------------------------------------------------------------------------------
-# Band: one code over 23.7 to 24.3 GHz
+# Band: one code over 23.7 to 24.3 GHz, and its edges at lower power
 # ------------------------------------------------------------------------------
+def band_runs(code, vectors):
+    points = [(ghz, 0.0) for ghz in BAND_GHZ] + [(ghz, EDGE_DBM) for ghz in EDGE_GHZ]
+    runs = [Run(f"band_{code}_{ghz:.1f}{'' if dbm == 0 else f'_{-dbm:g}dbm_down'}".replace(".", "p"),
+                params(code, f_in=ghz * 1e9 / 3, amp=amplitude(dbm)), LOCK_STOP,
+                measure.OUTPUTS + [measure.SUPPLY] + vectors)
+            for ghz, dbm in points]
+    return points, runs
+
+
 def band(setting):
     units = setting.units()
     vectors = unit_vectors(units)
-    frequencies = free_running(setting, list(CODES), "band")
+    frequencies = stepped_free_running(setting, "band")
     tried = {}
     for code in nearest_codes(frequencies)[:2]:
-        runs = [Run(f"band_{code}_{ghz:.1f}".replace(".", "p"), params(code, f_in=ghz * 1e9 / 3),
-                    LOCK_STOP, measure.OUTPUTS + [measure.SUPPLY] + vectors) for ghz in BAND_GHZ]
+        points, runs = band_runs(code, vectors)
         paths = command.simulate_all(setting, runs)
-        results = [measure.output(path, ghz * 1e9 / 3, LOCK_ON, setting.vdd) for ghz, path in zip(BAND_GHZ, paths)]
-        for ghz, result in zip(BAND_GHZ, results):
-            note(f"code {code} at {ghz:.1f} GHz: {'locked' if result.lock.locked else 'unlocked'}, "
+        results = [measure.output(path, ghz * 1e9 / 3, LOCK_ON, setting.vdd) for (ghz, _), path in zip(points, paths)]
+        for (ghz, dbm), result in zip(points, results):
+            note(f"code {code} at {ghz:.1f} GHz, {dbm:+g} dBm: {'locked' if result.lock.locked else 'unlocked'}, "
                  f"phase {result.lock.phase_pp_deg:.1f} deg p-p, 3f share {result.lock.power_share:.2f}, "
                  f"{result.amplitude * 1e3:.0f} mV, rejection {result.hrr1_db:.1f} dB")
-        tried[code] = (results, [(run.name, path) for run, path in zip(runs, paths)])
-        if all(result.lock.locked for result in results):
+        grid = [result for (_, dbm), result in zip(points, results) if dbm == 0]
+        edges = [result for (_, dbm), result in zip(points, results) if dbm != 0]
+        misses = (sum(not result.lock.locked for result in grid), sum(not result.lock.locked for result in edges))
+        tried[code] = (misses, grid, edges, [(run.name, path) for run, path in zip(runs, paths)])
+        if misses == (0, 0):
             break
 
-    code = min(tried, key=lambda key: sum(not result.lock.locked for result in tried[key][0]))
-    results, paths = tried[code]
+    code = min(tried, key=lambda key: tried[key][0])
+    (grid_misses, edge_misses), grid, edges, paths = tried[code]
     offset = abs(frequencies[code] / 1e9 - TARGET_GHZ) / TARGET_GHZ * 100
     _, forward = extremes(units, vectors, paths)
     note(f"highest base-collector forward bias {forward[0]:.3f} V in {forward[1]} during {forward[2]}")
     figure("code", int(code, 2))
     figure("f0_ghz", frequencies[code] / 1e9)
     figure("f0_offset_pct", offset)
-    figure("unlocked_points", sum(not result.lock.locked for result in results))
-    figure("hrr1_db", min(result.hrr1_db for result in results))
-    figure("amplitude_mv", min(result.amplitude for result in results) * 1e3)
-    figure("supply_mw", max(result.power for result in results) * 1e3)
+    figure("unlocked_points", grid_misses)
+    figure("edge_unlocked_points", edge_misses)
+    figure("hrr1_db", min(result.hrr1_db for result in grid))
+    figure("amplitude_mv", min(result.amplitude for result in grid) * 1e3)
+    figure("edge_amplitude_mv", min(result.amplitude for result in edges) * 1e3)
+    figure("supply_mw", max(result.power for result in grid) * 1e3)
     figure("vbc_peak_v", forward[0])
+
+
+# ------------------------------------------------------------------------------
+# Band edges alone, for mismatch samples
+# ------------------------------------------------------------------------------
+def band_edges(setting):
+    frequencies = stepped_free_running(setting, "edges")
+    points = [(ghz, dbm) for dbm in (0.0, EDGE_DBM) for ghz in EDGE_GHZ]
+    tried = {}
+    for code in nearest_codes(frequencies)[:2]:
+        runs = [Run(f"edges_{code}_{ghz:.1f}_{-dbm:g}dbm_down".replace(".", "p"),
+                    params(code, f_in=ghz * 1e9 / 3, amp=amplitude(dbm)), LOCK_STOP, measure.OUTPUTS + [measure.SUPPLY])
+                for ghz, dbm in points]
+        results = [measure.output(path, ghz * 1e9 / 3, LOCK_ON, setting.vdd)
+                   for (ghz, _), path in zip(points, command.simulate_all(setting, runs))]
+        for (ghz, dbm), result in zip(points, results):
+            note(f"code {code} at {ghz:.1f} GHz, {dbm:+g} dBm: {'locked' if result.lock.locked else 'unlocked'}, "
+                 f"phase {result.lock.phase_pp_deg:.1f} deg p-p, {result.amplitude * 1e3:.0f} mV")
+        misses = tuple(sum(not result.lock.locked for (_, dbm), result in zip(points, results) if dbm == level)
+                       for level in (0.0, EDGE_DBM))
+        tried[code] = misses
+        if misses == (0, 0):
+            break
+    code = min(tried, key=lambda key: tried[key])
+    figure("code", int(code, 2))
+    figure("f0_offset_pct", abs(frequencies[code] / 1e9 - TARGET_GHZ) / TARGET_GHZ * 100)
+    figure("unlocked_points", tried[code][0])
+    figure("edge_unlocked_points", tried[code][1])
 
 
 # ------------------------------------------------------------------------------
@@ -202,7 +276,7 @@ def stress(setting):
     units = setting.units()
     vectors = unit_vectors(units)
 
-    code = nearest_codes(free_running(setting, list(CODES), "stress"))[0]
+    code = nearest_codes(stepped_free_running(setting, "stress"))[0]
     runs = [Run(f"stress_en{en}_{ghz:.1f}".replace(".", "p"),
                 params(code, f_in=ghz * 1e9 / 3, en=en, t_on=STRESS_ON), STRESS_STOP, vectors)
             for ghz in (23.7, 24.0, 24.3) for en in (0, 1)]
@@ -217,4 +291,4 @@ def stress(setting):
     figure("vbc_peak_v", forward[0])
 
 
-BENCHES = {"band": band, "lockrange": lockrange, "stress": stress}
+BENCHES = {"band": band, "band_edges": band_edges, "lockrange": lockrange, "stress": stress}

@@ -40,12 +40,26 @@ def output(path, f_in, start, vdd):
     return Output(lock, amplitude, hrr1, hrr2, vdd * current)
 
 
-def free_running(path, start):
-    """Frequency and worse-side swing of an undriven run after start."""
+def free_running(path, start, stop=None):
+    """Frequency and worse-side swing of an undriven run between start and
+    stop (the run's end if None)."""
     waves = raw.read(path, OUTPUTS)
+    return free_window(waves, start, waves.axis[-1] if stop is None else stop)
+
+
+def free_windows(path, windows):
+    """Frequency and worse-side swing in each (start, stop) window of one
+    undriven run, as a list."""
+    waves = raw.read(path, OUTPUTS)
+    if windows and windows[-1][1] > waves.axis[-1] * (1 + 1e-9):
+        raise tones.MeasureError(f"the run ends at {waves.axis[-1]:g} s, before its last window")
+    return [free_window(waves, start, stop) for start, stop in windows]
+
+
+def free_window(waves, start, stop):
     time, plus, minus = waves.axis, waves["v(loadp)"], waves["v(loadn)"]
-    frequency = tones.frequency(time, plus - minus, start)
-    swing, _ = tones.worst_side([tones.swing(time, wave, start, time[-1]) for wave in (plus, minus)], min)
+    frequency = tones.frequency(time, plus - minus, start, stop)
+    swing, _ = tones.worst_side([tones.swing(time, wave, start, stop) for wave in (plus, minus)], min)
     return frequency, swing
 
 

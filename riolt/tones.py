@@ -116,13 +116,14 @@ def worst_side(values, pick):
 # ------------------------------------------------------------------------------
 # Free-running frequency and swing
 # ------------------------------------------------------------------------------
-def frequency(time, wave, start):
-    """Mean frequency from interpolated rising zero crossings after start."""
-    keep = time >= start
+def frequency(time, wave, start, stop=np.inf):
+    """Mean frequency from interpolated rising zero crossings between start
+    and stop."""
+    keep = (time >= start) & (time <= stop)
     t, v = time[keep], wave[keep] - wave[keep].mean()
     rising = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
     if rising.size < 3:
-        raise MeasureError(f"{rising.size} rising crossings after {start:g} s, a tone needs 3")
+        raise MeasureError(f"{rising.size} rising crossings from {start:g} s to {stop:g} s, a tone needs 3")
     crossings = t[rising] - v[rising] * (t[rising + 1] - t[rising]) / (v[rising + 1] - v[rising])
     return float((rising.size - 1) / (crossings[-1] - crossings[0]))
 

@@ -61,6 +61,32 @@ def test_free_running_frequency_and_swing(tmp_path):
     assert swing == pytest.approx((minus.max() - minus.min()) / 2, rel=2e-3)
 
 
+STEPS = [24.60e9, 23.90e9, 22.55e9, 23.20e9]
+
+
+@pytest.mark.parametrize("order", [STEPS, STEPS[::-1]])
+def test_stepped_run_gives_each_code(tmp_path, order):
+    swaps = [(f"f{index + 1} = {old / 1e9:.2f}e9", f"f{index + 1} = X{new / 1e9:.2f}e9")
+             for index, (old, new) in enumerate(zip(STEPS, order))] + [("= X", "= ")]
+    path = simulate_case(tmp_path, "stepped_codes", swaps)
+    found = measure.free_windows(path, benches.stepped_windows())
+    assert [frequency for frequency, _ in found] == pytest.approx(order, rel=2e-4)
+    assert all(swing == pytest.approx(0.15, rel=2e-3) for _, swing in found)
+
+
+def test_stepped_run_cut_short_fails(tmp_path):
+    path = simulate_case(tmp_path, "stepped_codes", [("tran 0.5p 10.5n", "tran 0.5p 9n")])
+    with pytest.raises(Exception, match="before its last window"):
+        measure.free_windows(path, benches.stepped_windows())
+
+
+def test_stepped_codes_follow_the_trim_pins():
+    assert benches.STEPPED_CODES[0] == "00"
+    steps = [benches.CODES[code] for code in benches.STEPPED_CODES]
+    assert sorted(steps) == sorted(benches.CODES.values())
+    assert all(sum(a != b for a, b in zip(one, two)) == 1 for one, two in zip(steps, steps[1:]))
+
+
 # ------------------------------------------------------------------------------
 # Highest Vce and base-collector forward bias over units
 # ------------------------------------------------------------------------------
