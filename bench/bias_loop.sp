@@ -5,12 +5,11 @@
 .include design/riolt_bias.spice
 
 * ------------------------------------------------------------------------------
-* Supply, enable and block
+* Supply and block
 * ------------------------------------------------------------------------------
 vdd     vdd    0  {vdd}
-ven     en     0  {vdd}
 
-xcore   vdd  0  en  vbpp  vbinj  vbosc  vbbuf  gate  drain  riolt_bias_core
+xcore   vdd  0  vbosc  vbbuf  gate  drain  flat  riolt_bias_core
 
 * ------------------------------------------------------------------------------
 * Loop break

@@ -11,7 +11,8 @@
 vdd     vdd  0  pwl(0 0 10m {vdd} 12m {vdd})
 ven     en   0  pwl(0 0 10m {vdd} 12m {vdd})
 
-xbias   vdd  0  en  vbpp  vbinj  vbosc  vbbuf  riolt_bias
+* The pairs are absent, so their loops' sense inputs sit at their idle levels.
+xbias   vdd  0  en  vbpp  vbinj  vbosc  vbbuf  vdd  0  riolt_bias
 
 * ------------------------------------------------------------------------------
 * Run and figures

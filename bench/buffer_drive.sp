@@ -16,7 +16,8 @@ Riolt buffer driven from a tank-like source
 * ------------------------------------------------------------------------------
 VDDB   vddb   0      {vdd}
 VDDR   vddr   0      {vdd}
-xbias  vddr   0      vddr  vbpp  vbinj  vbosc  vbbuf  riolt_bias
+* The pairs are absent, so their loops' sense inputs sit at their idle levels.
+xbias  vddr   0      vddr  vbpp  vbinj  vbosc  vbbuf  vddr  0  riolt_bias
 
 * ------------------------------------------------------------------------------
 * Tank-like drive

@@ -15,7 +15,8 @@
 * ------------------------------------------------------------------------------
 vdd     vdd    0      {vdd}
 ven     en     0      0
-xbias   vdd    0      en     vbpp   vbinj  vbosc  vbbuf  riolt_bias
+* The push-push block is absent, so its loop's sense input sits at the supply.
+xbias   vdd    0      en     vbpp   vbinj  vbosc  vbbuf  vdd    fs  riolt_bias
 
 * ------------------------------------------------------------------------------
 * 0 dBm input, 50 ohm per side, 100 ps ramp
@@ -31,8 +32,8 @@ rsn     sn     inn    50
 * Without the push-push block the drive winding stays open at node A, so this
 * is conventional injection. The collectors are held at the supply, so the
 * current is read into a short circuit.
-xinject inp    inn    tp     tn     b      vbinj  0      riolt_inject
-xxfmr   a      vdd    b      0      riolt_transformer
+xinject inp    inn    tp     tn     b      fs     vbinj  0      riolt_inject
+xxfmr   a      vdd    b      fs     riolt_transformer
 vtp     vdd    tp     0
 vtn     vdd    tn     0
 

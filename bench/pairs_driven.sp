@@ -1,6 +1,6 @@
-* Riolt push-push and injection pairs driven at 0 dBm
+* Riolt push-push and injection pairs driven at -3, 0 and +3 dBm
 * ==============================================================================
-* pairs_driven.sp -- both pairs driven at 0 dBm, EN on and off
+* pairs_driven.sp -- both pairs driven, EN on and off
 * ==============================================================================
 .include design/riolt_bias.spice
 .include design/riolt_pushpush.spice
@@ -21,10 +21,10 @@
 vdd     vdd    0      {vdd}
 vfeed   vddpp  0      {vdd}
 ven     en     0      {en * vdd}
-xbias   vdd    0      en     vbpp   vbinj  vbosc  vbbuf  riolt_bias
+xbias   vdd    0      en     vbpp   vbinj  vbosc  vbbuf  fa     fs     riolt_bias
 
 * ------------------------------------------------------------------------------
-* 0 dBm input, 50 ohm per side, 100 ps ramp
+* Input, 50 ohm per side, 100 ps ramp at zero
 * ------------------------------------------------------------------------------
 bsp     sp     0      v = {amp} * sin(6.283185307 * {fin} * time) * min(1, time / 100p)
 bsn     sn     0      v = -{amp} * sin(6.283185307 * {fin} * time) * min(1, time / 100p)
@@ -35,8 +35,8 @@ rsn     sn     inn    50
 * Pairs and transformer
 * ------------------------------------------------------------------------------
 xpushpush  inp  inn  a   fa   vbpp   vddpp  0  riolt_pushpush
-xinject    inp  inn  tp  tn   b      vbinj  0  riolt_inject
-xxfmr      a    fa   b   0                     riolt_transformer
+xinject    inp  inn  tp  tn   b   fs   vbinj  0  riolt_inject
+xxfmr      a    fa   b   fs                    riolt_transformer
 
 * Wiring between blocks, from the top level; the buffer's side is absent
 xwire   tp     tn     a      b      inp    inn    0      0      0      riolt_wiring
@@ -93,21 +93,39 @@ let tstep = 1 / (96 * fin)
 let omega = 2 * pi * fin
 
 * ------------------------------------------------------------------------------
-* Short-circuit runs, EN = 1 then EN = 0
+* Short-circuit runs
 * ------------------------------------------------------------------------------
-* Each run settles for 48 input periods and is read over the last 16, on a
-* grid of 96 points per period. The save list is set after every reset,
-* because reset clears the device currents from it. No figure is printed
-* unless the reference runs. The driven phase is that of the 2f tone at B
-* against the inverse of the one at A, within -180 to 180 degrees.
-foreach state 1 0
-  alterparam en = $state
+* EN = 1 at -3, 0 and +3 dBm available, then EN = 0 at 0 dBm. Each run starts
+* with the input's ramp, is read over the last 16 of 64 input periods on a grid
+* of 96 points per period, and gives each pair's settling time from the mean
+* current of every period. The save list is set after every reset, because
+* reset clears the device currents from it. No figure is printed unless the
+* reference runs. The driven phase is that of the 2f tone at B against the
+* inverse of the one at A, within -180 to 180 degrees.
+* runs 1 to 4 in that order
+foreach run 1 2 3 4
+  if $run eq 1
+    alterparam amp = 0.3164
+    alterparam en = 1
+  end
+  if $run eq 2
+    alterparam amp = 0.447
+    alterparam en = 1
+  end
+  if $run eq 3
+    alterparam amp = 0.6314
+    alterparam en = 1
+  end
+  if $run eq 4
+    alterparam amp = 0.447
+    alterparam en = 0
+  end
   reset
   save v(a) v(b) i(vtp) i(vtn) i(vfeed) v(tankp)
   save v(vbpp) v(vbinj) v(xpushpush.b1) v(xinject.b1)
   save i(vs1) i(vs2) i(vs3) i(vs4)
   save @n.xbias.xcore.xrdelta.nr1[ibody]
-  tran $&tstep 8n 6n 0.5p
+  tran $&tstep 8n 0 0.5p
   let iref_ua = mean(abs(@n.xbias.xcore.xrdelta.nr1[ibody])) * 1e6
   if iref_ua < 10
     echo "error: reference at its zero-current state, no figures"
@@ -119,24 +137,50 @@ foreach state 1 0
   let q3 = i(vs3)
   let q4 = i(vs4)
   linearize v(a) v(b) i(vtp) i(vtn) i(vfeed) v(tankp) v(vbpp) v(vbinj) v(xpushpush.b1) v(xinject.b1) q1 q2 q3 q4
-  let last = length(time) - 2
-  let tw = time[0, last]
-  let icp = -i(vtp)[0, last]
-  let icn = -i(vtn)[0, last]
+  let first = 48 * 96
+  let last = 64 * 96 - 1
+  let tw = time[first, last]
+  let icp = -i(vtp)[first, last]
+  let icn = -i(vtn)[first, last]
   let injection = (icp - icn) / 2
   let h3 = 2 * mean(injection * exp(-j(3 * omega * tw)))
   let i3 = mag(h3) * 1e6
   let i3phase = 180 / pi * ph(h3)
-  let ha = 2 * mean(v(a)[0, last] * exp(-j(2 * omega * tw)))
-  let hb = 2 * mean(v(b)[0, last] * exp(-j(2 * omega * tw)))
+  let ha = 2 * mean(v(a)[first, last] * exp(-j(2 * omega * tw)))
+  let hb = 2 * mean(v(b)[first, last] * exp(-j(2 * omega * tw)))
   let a2 = mag(ha)
   let b2 = mag(hb)
-  let bmin = vecmin(v(b)[0, last])
-  let amin = vecmin(v(a)[0, last])
+  let bmin = vecmin(v(b)[first, last])
+  let amin = vecmin(v(a)[first, last])
   let iinj = mean(icp + icn) * 1e3
-  let ipp = -mean(i(vfeed)[0, last]) * 1e3
-  let ipeak = max(max(vecmax(q1), vecmax(q2)), max(vecmax(q3), vecmax(q4))) * 1e3
-  if $state eq 1
+  let ipp = -mean(i(vfeed)[first, last]) * 1e3
+  let ipeak = max(max(vecmax(q1[first, last]), vecmax(q2[first, last])), max(vecmax(q3[first, last]), vecmax(q4[first, last]))) * 1e3
+
+  * settling: the last period whose mean is off its final value by over 10 %
+  let feedpp = -i(vfeed)
+  let feedinj = -(i(vtp) + i(vtn))
+  let finalpp = ipp / 1e3
+  let finalinj = iinj / 1e3
+  let latepp = -1
+  let lateinj = -1
+  let period = 0
+  while period lt 64
+    let lo = period * 96
+    let hi = lo + 95
+    let meanpp = mean(feedpp[lo, hi])
+    let meaninj = mean(feedinj[lo, hi])
+    if abs(meanpp - finalpp) gt 0.1 * abs(finalpp)
+      let latepp = period
+    end
+    if abs(meaninj - finalinj) gt 0.1 * abs(finalinj)
+      let lateinj = period
+    end
+    let period = period + 1
+  end
+  let settlepp = (latepp + 1) / fin * 1e9
+  let settleinj = (lateinj + 1) / fin * 1e9
+
+  if $run eq 2
     set i3on = "$&i3"
     set phaseon = "$&i3phase"
     let driven = 180 / pi * ph(hb / (-ha))
@@ -149,19 +193,45 @@ foreach state 1 0
     echo "xfmr_driven_phase_deg = $&driven"
     echo "b_min_on_v = $&bmin"
     echo "a_min_on_v = $&amin"
-    let vbpp = mean(v(vbpp)[0, last])
-    let vbinj = mean(v(vbinj)[0, last])
-    let vtank = mean(v(tankp)[0, last])
-    let droppp = (vbpp - mean(v(xpushpush.b1)[0, last])) * 1e3
-    let dropinj = (vbinj - mean(v(xinject.b1)[0, last])) * 1e3
+    echo "settle_pp_ns = $&settlepp"
+    echo "settle_inj_ns = $&settleinj"
+    let vbpp = mean(v(vbpp)[first, last])
+    let vbinj = mean(v(vbinj)[first, last])
+    let vtank = mean(v(tankp)[first, last])
+    let droppp = (vbpp - mean(v(xpushpush.b1)[first, last])) * 1e3
+    let dropinj = (vbinj - mean(v(xinject.b1)[first, last])) * 1e3
     echo "vbpp_v = $&vbpp"
     echo "vbinj_v = $&vbinj"
     echo "tank_dc_v = $&vtank"
     echo "base_drop_pp_mv = $&droppp"
     echo "base_drop_inj_mv = $&dropinj"
-  else
+  end
+  if $run eq 1
+    set i3m3 = "$&i3"
+    set ippm3 = "$&ipp"
+    set iinjm3 = "$&iinj"
+    echo "ipp_m3_ma = $&ipp"
+    echo "iinj_m3_ma = $&iinj"
+    echo "i3_on_m3_ua = $&i3"
+    echo "ipeak_unit_m3_ma = $&ipeak"
+    echo "b_min_m3_v = $&bmin"
+    echo "settle_pp_m3_ns = $&settlepp"
+    echo "settle_inj_m3_ns = $&settleinj"
+  end
+  if $run eq 3
+    set ippp3 = "$&ipp"
+    set iinjp3 = "$&iinj"
+    echo "ipp_p3_ma = $&ipp"
+    echo "iinj_p3_ma = $&iinj"
+    echo "i3_on_p3_ua = $&i3"
+    echo "ipeak_unit_p3_ma = $&ipeak"
+    echo "b_min_p3_v = $&bmin"
+    echo "settle_pp_p3_ns = $&settlepp"
+    echo "settle_inj_p3_ns = $&settleinj"
+  end
+  if $run eq 4
     set i3off = "$&i3"
-    set phaseoff = "$&i3phase"
+    echo "ipp_off_ma = $&ipp"
     echo "iinj_off_ma = $&iinj"
     echo "ipeak_unit_off_ma = $&ipeak"
     echo "a2_off_v = $&a2"
@@ -170,9 +240,13 @@ foreach state 1 0
   end
 end
 let i3ratio = $i3on / $i3off
+let i3offon = $i3off / $i3on
+let i3growth = $i3on / $i3m3
 echo "i3_on_ua = $i3on"
 echo "i3_off_ua = $i3off"
 echo "i3_ratio = $&i3ratio"
+echo "i3_off_on = $&i3offon"
+echo "i3_growth = $&i3growth"
 echo "i3_phase_on_deg = $phaseon"
 
 .endc

@@ -19,9 +19,9 @@ RTN  TNR  TF   {r_half}
 * ------------------------------------------------------------------------------
 * Transformer L_D / L_S, 16 GHz
 * ------------------------------------------------------------------------------
-* The dot of L_D is at node A and the dot of L_S at ground, so that the 16 GHz
-* mode of the tuned pair carries v(B) = -v(A).
-.subckt riolt_transformer A FA B VSS
+* The dot of L_D is at node A and the dot of L_S at its cold end FS, so that
+* the 16 GHz mode of the tuned pair carries v(B) = -v(A).
+.subckt riolt_transformer A FA B FS
 .param l_drive  = 600p
 .param l_source = 600p
 .param k_ds     = 0.8
@@ -29,7 +29,7 @@ RTN  TNR  TF   {r_half}
 .param r_source = {2 * 3.14159265 * 16e9 * l_source / 10}
 LD   A    ADR  {l_drive}
 RD   ADR  FA   {r_drive}
-LS   VSS  BSR  {l_source}
+LS   FS   BSR  {l_source}
 RS   BSR  B    {r_source}
 KDS  LD   LS   {k_ds}
 .ends riolt_transformer

@@ -7,9 +7,9 @@
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
-xbias      VDD VSS EN VBPP VBINJ VBOSC VBBUF           riolt_bias
+xbias      VDD VSS EN VBPP VBINJ VBOSC VBBUF FA FS     riolt_bias
 xpushpush  INP INN A FA VBPP VDD VSS                   riolt_pushpush
-xinject    INP INN TP TN B VBINJ VSS                   riolt_inject
+xinject    INP INN TP TN B FS VBINJ VSS                riolt_inject
 xosc       TP TN TF VBOSC VDD VSS                      riolt_osc
 xtrim      TP TN TRIM1 TRIM0 VDD VSS                   riolt_trim
 xbuffer    TP TN CP CN FB OUTP OUTN VBBUF VDD VSS      riolt_buffer
@@ -18,7 +18,7 @@ xbuffer    TP TN CP CN FB OUTP OUTN VBBUF VDD VSS      riolt_buffer
 * Coils and transformer
 * ------------------------------------------------------------------------------
 xtank      TP TN TF                                    riolt_tank_coil
-xxfmr      A FA B VSS                                  riolt_transformer
+xxfmr      A FA B FS                                   riolt_transformer
 xoutcoils  CP CN FB OUTP OUTN VSS                      riolt_output_coils
 
 * ------------------------------------------------------------------------------

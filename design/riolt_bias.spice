@@ -1,5 +1,5 @@
 * ==============================================================================
-* riolt_bias.spice -- PTAT reference with stage bias replicas
+* riolt_bias.spice -- PTAT reference, stage replicas and pair servo
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -30,7 +30,7 @@ xr  A  B  BN  rppd  w={w}  l={(r - 70e-6 / w) * (w + 6n) / 260}
 * ------------------------------------------------------------------------------
 * The PMOS diode connection (GATE to DRAIN) is made in riolt_bias below, so the
 * loop testbench can open it on this same netlist.
-.subckt riolt_bias_core VDD VSS EN VBPP VBINJ VBOSC VBBUF GATE DRAIN
+.subckt riolt_bias_core VDD VSS VBOSC VBBUF GATE DRAIN FLAT
 
 * ---- delta-Vbe core ----------------------------------------------------------
 * Q1 is a diode under a mirror output and the PMOS diode sits on the Q2
@@ -92,44 +92,129 @@ xmbuf   VBBUF  GATE  VDD   VDD  riolt_bias_leg  i=850
 xqbuf   VBBUF  VBBUF EBUF  VSS  npn13G2
 xrebuf  EBUF   VSS   VSS        riolt_bias_res  r=40   w=10u
 
-* injection pair, emitters to ground through L_S
-xminj   VBINJ  GATE  VDD   VDD  riolt_bias_leg  i=10
-xqinj   VBINJ  VBINJ VSS   VSS  npn13G2
-
-* push-push pair, class C, 2 units a side sharing 30 ohm
-xmpp    PPLEG  GATE  VDD   VDD  riolt_bias_leg  i=4
-xswpp   VBPP   ENB   PPLEG VDD  sg13_lv_pmos  w=1u  l=0.13u  ng=1
-+       as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-xqpp    VBPP   VBPP  EPP   VSS  npn13G2
-xrepp   EPP    VSS   VSS        riolt_bias_res  r=60   w=3.33u
-
-* ---- enable ------------------------------------------------------------------
-xinvp   ENB    EN    VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-+       as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-xinvn   ENB    EN    VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
-+       as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xoffpp  VBPP   ENB   VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1
-+       as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+* ---- temperature-flat current ------------------------------------------------
+* Stand-in for the flat generator, which is not built yet: FLAT follows the
+* PTAT gate line, so the pairs' currents keep the PTAT spread of the reference.
+xrflat  GATE   FLAT  VSS  rppd  w=1u  l=0.5u
 
 * ---- output bypass -----------------------------------------------------------
 * 1 pF each, for RF that returns through the stages' base rppd
 xcosc   VBOSC  VSS   cap_cmim  w=26u  l=26u
 xcbuf   VBBUF  VSS   cap_cmim  w=26u  l=26u
-xcinj   VBINJ  VSS   cap_cmim  w=26u  l=26u
-xcpp    VBPP   VSS   cap_cmim  w=26u  l=26u
 
 * ---- wire loads --------------------------------------------------------------
 xwosc   VBOSC  VSS   cparasitic  c=20f
 xwbuf   VBBUF  VSS   cparasitic  c=20f
-xwinj   VBINJ  VSS   cparasitic  c=20f
-xwpp    VBPP   VSS   cparasitic  c=20f
 xwgate  GATE   VSS   cparasitic  c=10f
 
 .ends riolt_bias_core
 
 * ------------------------------------------------------------------------------
+* Servo devices
+* ------------------------------------------------------------------------------
+* One sg13_lv device of w by l, single finger, with its junctions drawn
+.subckt riolt_bias_nmos D G S B w=1u l=1u
+xm  D  G  S  B  sg13_lv_nmos  w={w}  l={l}  ng=1
++   as={w * 0.34u}  ad={w * 0.34u}  ps={2 * (w + 0.34u)}  pd={2 * (w + 0.34u)}
+.ends riolt_bias_nmos
+
+.subckt riolt_bias_pmos D G S B w=1u l=1u
+xm  D  G  S  B  sg13_lv_pmos  w={w}  l={l}  ng=1
++   as={w * 0.34u}  ad={w * 0.34u}  ps={2 * (w + 0.34u)}  pd={2 * (w + 0.34u)}
+.ends riolt_bias_pmos
+
+* ------------------------------------------------------------------------------
+* Pair servo
+* ------------------------------------------------------------------------------
+* Each loop compares the drop over its pair's feed or sense resistor with a
+* flat current in an rppd replica, and steers the base bias until the two
+* agree, so the pair's driven average current is a resistor ratio times the
+* flat current whatever the drive. Each comparator is a pair of crossed
+* common-gate devices whose sources sit on the sense and replica nodes. Each
+* output device's current grows exponentially with its own sign of error, so
+* the base bias slews fast in both directions while the quiescent current
+* stays small, and the bias node is the only slow node of the loop.
+.subckt riolt_bias_servo VDD VSS EN FLAT FA FS VBPP VBINJ
+
+* ---- enable ------------------------------------------------------------------
+xinvp   ENB    EN    VDD   VDD  riolt_bias_pmos  w=1u    l=0.13u
+xinvn   ENB    EN    VSS   VSS  riolt_bias_nmos  w=0.5u  l=0.13u
+
+* ---- sinks from the flat current ---------------------------------------------
+xlegsk  SINK   FLAT  VDD   VDD  riolt_bias_leg   i=5
+xdiosk  SINK   SINK  VSS   VSS  riolt_bias_nmos  w=2u   l=2u
+
+* ---- push-push reference -----------------------------------------------------
+* REFA carries its sink, diode and output device, about 100 uA into 1.1 kohm,
+* against 1 mA and 25 uA of the same in the 100 ohm feed. The output device's
+* transient current also flows in the replica, so its rppd is kept low.
+xsinkpp REFA   SINK  VSS   VSS  riolt_bias_nmos  w=28u  l=2u
+xrrefa  VDD    REFA  VSS        riolt_bias_res   r=575  w=1u
+
+* ---- push-push comparator ----------------------------------------------------
+xdrpp   GREFA  GREFA REFA  VDD  riolt_bias_pmos  w=4u   l=0.5u
+xskrpp  GREFA  SINK  VSS   VSS  riolt_bias_nmos  w=2u   l=2u
+xdfpp   GFA    GFA   FA    VDD  riolt_bias_pmos  w=4u   l=0.5u
+xskfpp  GFA    SINK  VSS   VSS  riolt_bias_nmos  w=2u   l=2u
+xuppp   UPPP   GREFA FA    VDD  riolt_bias_pmos  w=8u   l=0.5u
+xswpp   INTPP  ENB   UPPP  VDD  riolt_bias_pmos  w=4u   l=0.13u
+xdnpp   DNPP   GFA   REFA  VDD  riolt_bias_pmos  w=8u   l=0.5u
+xmdpp   DNPP   DNPP  VSS   VSS  riolt_bias_nmos  w=2u   l=0.5u
+xpdpp   INTPP  DNPP  VSS   VSS  riolt_bias_nmos  w=2u   l=0.5u
+* 1 pF behind 3 kohm, whose zero near 50 MHz damps the follower's and
+* the bases' poles
+xrzpp   INTPP  ZPP   VSS        riolt_bias_res   r=3k   w=1u
+xcintpp ZPP    VSS   cap_cmim  w=25.8u  l=25.8u
+
+* ---- push-push base bias follower --------------------------------------------
+* The follower carries the bases' current, which at the pair's peak current
+* would otherwise unbalance the comparator by over 10 mV.
+xflpp   VSS    INTPP VBPP  VDD  riolt_bias_pmos  w=8u   l=0.13u
+xldpp   LDPP   FLAT  VDD   VDD  riolt_bias_leg   i=40
+xsldpp  VBPP   ENB   LDPP  VDD  riolt_bias_pmos  w=4u   l=0.13u
+
+* ---- push-push switch-off ----------------------------------------------------
+xoffpp  VBPP   ENB   VSS   VSS  riolt_bias_nmos  w=1u    l=0.13u
+xoffint INTPP  ENB   VSS   VSS  riolt_bias_nmos  w=1u    l=0.13u
+
+* ---- injection reference -----------------------------------------------------
+* REFS carries its leg, diode and output device, about 110 uA into 700 ohm,
+* against 1.5 mA and 45 uA of the same in the 50 ohm sense
+xlegrs  REFS   FLAT  VDD   VDD  riolt_bias_leg   i=70
+xrrefs  REFS   VSS   VSS        riolt_bias_res   r=520  w=1u
+
+* ---- injection comparator ----------------------------------------------------
+xdrs    GREFS  GREFS REFS  VSS  riolt_bias_nmos  w=2u   l=0.5u
+xsrrs   GREFS  FLAT  VDD   VDD  riolt_bias_leg   i=5
+xdfs    GFS    GFS   FS    VSS  riolt_bias_nmos  w=2u   l=0.5u
+xsrfs   GFS    FLAT  VDD   VDD  riolt_bias_leg   i=5
+xdns    INTS   GFS   REFS  VSS  riolt_bias_nmos  w=4u   l=0.5u
+xups    UPS    GREFS FS    VSS  riolt_bias_nmos  w=4u   l=0.5u
+xmus    UPS    UPS   VDD   VDD  riolt_bias_pmos  w=4u   l=0.5u
+xpus    INTS   UPS   VDD   VDD  riolt_bias_pmos  w=4u   l=0.5u
+xrzs    INTS   ZS    VSS        riolt_bias_res   r=3k   w=1u
+xcints  ZS     VSS   cap_cmim  w=25.8u  l=25.8u
+
+* ---- injection base bias follower --------------------------------------------
+xfls    VSS    INTS  VBINJ VDD  riolt_bias_pmos  w=8u   l=0.13u
+xlds    VBINJ  FLAT  VDD   VDD  riolt_bias_leg   i=40
+
+* ---- output bypass -----------------------------------------------------------
+xcpp    VBPP   VSS   cap_cmim  w=11.5u  l=11.5u
+xcinj   VBINJ  VSS   cap_cmim  w=11.5u  l=11.5u
+
+* ---- wire loads --------------------------------------------------------------
+xwpp    VBPP   VSS   cparasitic  c=20f
+xwinj   VBINJ  VSS   cparasitic  c=20f
+xwfa    FA     VSS   cparasitic  c=20f
+xwfs    FS     VSS   cparasitic  c=20f
+
+.ends riolt_bias_servo
+
+* ------------------------------------------------------------------------------
 * Block
 * ------------------------------------------------------------------------------
-.subckt riolt_bias VDD VSS EN VBPP VBINJ VBOSC VBBUF
-xcore   VDD  VSS  EN  VBPP  VBINJ  VBOSC  VBBUF  GATE  GATE  riolt_bias_core
+.subckt riolt_bias VDD VSS EN VBPP VBINJ VBOSC VBBUF FA FS
+xcore   VDD  VSS  VBOSC  VBBUF  GATE  GATE  FLAT            riolt_bias_core
+xservo  VDD  VSS  EN  FLAT  FA  FS  VBPP  VBINJ            riolt_bias_servo
 .ends riolt_bias

@@ -1,7 +1,7 @@
 * ==============================================================================
 * riolt_inject.spice -- input termination and injection pair
 * ==============================================================================
-.subckt riolt_inject INP INN TP TN B VBINJ VSS
+.subckt riolt_inject INP INN TP TN B FS VBINJ VSS
 
 * ------------------------------------------------------------------------------
 * Input termination
@@ -18,10 +18,10 @@ xct     CT    VSS   cap_cmim  w=25.8u  l=25.8u    $ 1 pF centre tap
 * with drive than the share mixed from node B, so a light drive both holds
 * the locked tank swing near 0.25 V and widens the gap that enhancement
 * makes. 300 fF gave a lock ratio of 0.78.
-xcin1   INP   B1    cap_cmim  w=4.64u  l=4.64u    $ 33 fF
-xcin2   INN   B2    cap_cmim  w=4.64u  l=4.64u
-xrb1    VBINJ B1    VSS       rppd     w=0.5u   l=9.5u   $ 5 kohm, small Ib drop
-xrb2    VBINJ B2    VSS       rppd     w=0.5u   l=9.5u
+xcin1   INP   B1    cap_cmim  w=10u    l=10u      $ 150 fF
+xcin2   INN   B2    cap_cmim  w=10u    l=10u
+xrb1    VBINJ B1    VSS       rppd     w=0.5u   l=1.67u  $ 1 kohm, fast base bias
+xrb2    VBINJ B2    VSS       rppd     w=0.5u   l=1.67u
 
 * ------------------------------------------------------------------------------
 * Q3 / Q4 on the tank, emitters joined at node B
@@ -39,5 +39,11 @@ xcb     B     VSS   cap_cmim  w=5.18u  l=5.18u    $ C_B 41 fF, tunes the network
 * Damping branch, as on node A of the push-push pair
 xcdb    B     DB    cap_cmim  w=5.1u   l=5.1u
 xrdb    DB    VSS   VSS       rppd     w=2u     l=2.045u
+
+* ------------------------------------------------------------------------------
+* Current sense at the cold end of L_S
+* ------------------------------------------------------------------------------
+xrsense FS    VSS   VSS       rppd     w=4u     l=0.5u   $ 50 ohm, 75 mV at 1.5 mA
+xcsense FS    VSS   cap_cmim  w=36.5u  l=36.5u    $ 2 pF, FS grounded at 16 GHz
 
 .ends riolt_inject

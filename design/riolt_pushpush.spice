@@ -8,8 +8,8 @@
 * ------------------------------------------------------------------------------
 xcin1   INP   B1    cap_cmim  w=14.1u  l=14.1u    $ 300 fF, about 3 % of drive lost
 xcin2   INN   B2    cap_cmim  w=14.1u  l=14.1u
-xrb1    VBPP  B1    VSS       rppd     w=0.5u   l=9.5u   $ 5 kohm, small Ib drop
-xrb2    VBPP  B2    VSS       rppd     w=0.5u   l=9.5u
+xrb1    VBPP  B1    VSS       rppd     w=0.5u   l=1.67u  $ 1 kohm, fast base bias
+xrb2    VBPP  B2    VSS       rppd     w=0.5u   l=1.67u
 
 * ------------------------------------------------------------------------------
 * Q1 / Q2, collectors joined at node A

@@ -583,6 +583,17 @@ def riolt_inject(block):
         block.signal("M3", x - 1.0, centre - 1.0, x + 1.0, mim[1] - 2.6)
         block.top_plate(mim, (x - 1.5, mim[1] - 4.6, x + 1.5, mim[1] - 2.6), "M3", net)
 
+    # current sense of L_S's cold end below the centre tap, its ground head up
+    _, l = block.size("xrsense")
+    start = -60.5
+    sense, ground = block.rppd("xrsense", 0.0, start, pad=1.6, wide=0.5)
+    block.ground("M1", *ground)
+    w, _ = block.size("xcsense")
+    mim = block.cmim("xcsense", -w / 2, sense[1] - 4.3 - w)
+    block.plate_to_ground(mim, "lrb")
+    block.top_plate(mim, sense, "M1", "FS")
+    block.label("FS", "TM1", 0.0, (sense[1] + sense[3]) / 2)
+
 
 def riolt_buffer(block):
     # The emitter networks sit in a checkerboard about the origin. Each unit
