@@ -1,16 +1,15 @@
-* riolt_bias reference loop gain by Tian's double injection
+* riolt_bias loop gains by Tian's double injection
 * ==============================================================================
-* bias_loop.sp -- loop gain of the reference at the PMOS diode
+* bias_loop.sp -- loop gains of the reference and the flat current
 * ==============================================================================
 .include design/riolt_bias.spice
 
 * ------------------------------------------------------------------------------
-* Supply, enable and block
+* Supply and block
 * ------------------------------------------------------------------------------
 vdd     vdd    0  {vdd}
-ven     en     0  {vdd}
 
-xcore   vdd  0  en  vbpp  vbinj  vbosc  vbbuf  gate  drain  riolt_bias_core
+xcore   vdd  0  vbosc  vbbuf  gate  drain  flat  riolt_bias_core
 
 * ------------------------------------------------------------------------------
 * Loop break
@@ -20,18 +19,28 @@ xcore   vdd  0  en  vbpp  vbinj  vbosc  vbbuf  gate  drain  riolt_bias_core
 vbreak  gate   drain  dc 0  ac 1
 ibreak  0      drain  dc 0  ac 0
 
+* The flat loop is broken at the core's own 0 V source vfbrk, at the gate of
+* its NMOS, with ifbrk on the driving side
+ifbrk   0      xcore.fy  dc 0  ac 0
+
 * ------------------------------------------------------------------------------
 * Run and figures
 * ------------------------------------------------------------------------------
 * The operating point must be the running state, so the reference current is
 * checked before any figure is printed.
 .control
-save v(gate) v(drain) i(vbreak) @n.xcore.xrdelta.nr1[ibody]
+save v(gate) v(drain) i(vbreak) v(xcore.fy) v(xcore.fyg) i(v.xcore.vfbrk)
+save @n.xcore.xrdelta.nr1[ibody] @n.xcore.xrctat.xr.nr1[ibody]
 op
-let iref_ua = abs(@n.xcore.xrdelta.nr1[ibody]) * 1e6
-print iref_ua
+let iref_ua  = abs(@n.xcore.xrdelta.nr1[ibody]) * 1e6
+let ictat_ua = abs(@n.xcore.xrctat.xr.nr1[ibody]) * 1e6
+print iref_ua ictat_ua
 if iref_ua < 10
   echo "error: reference at its zero-current state, no loop figures"
+  quit 1
+end
+if ictat_ua < 10
+  echo "error: flat current at its zero-current state, no loop figures"
   quit 1
 end
 
@@ -67,6 +76,39 @@ else
   let gm_db   = -vecmax(gain_db * closest - 1000 * (1 - closest))
 end
 print gm_db
+
+* ---- flat loop ----------------------------------------------------------------
+alter @ibreak[acmag] = 0
+alter @v.xcore.vfbrk[acmag] = 1
+ac dec 40 1k 100g
+alter @v.xcore.vfbrk[acmag] = 0
+alter @ifbrk[acmag] = 1
+ac dec 40 1k 100g
+
+let tvf   = -ac3.v(xcore.fy) / ac3.v(xcore.fyg)
+let ixf   = -ac4.i(v.xcore.vfbrk)
+let tif   = -(ixf - 1) / ixf
+let gainf = (tvf * tif - 1) / (tvf + tif + 2)
+let gainf_db   = db(gainf)
+let phasef     = 180 / pi * cph(gainf)
+let t0_flat_db = gainf_db[0]
+
+meas ac ugff   when gainf_db=0 fall=1
+meas ac ph_uf  find phasef at=ugff
+let pm_flat_deg = 180 + ph_uf
+let ugf_flat_hz = ugff
+print t0_flat_db ugf_flat_hz pm_flat_deg
+
+let minphf = vecmin(phasef)
+if minphf < -180
+  meas ac f180f  when phasef=-180 fall=1
+  meas ac g180f  find gainf_db at=f180f
+  let gm_flat_db = -g180f
+else
+  let closestf   = phasef le minphf
+  let gm_flat_db = -vecmax(gainf_db * closestf - 1000 * (1 - closestf))
+end
+print gm_flat_db
 .endc
 
 .end

@@ -8,22 +8,36 @@
 * Supply, enable and block
 * ------------------------------------------------------------------------------
 * Every node starts at zero, so the reference begins in its zero-current state.
-vdd     vdd  0  pwl(0 0 10m {vdd} 12m {vdd})
-ven     en   0  pwl(0 0 10m {vdd} 12m {vdd})
+* The dc values serve only the operating point of the settled state.
+vdd     vdd  0  dc {vdd}  pwl(0 0 10m {vdd} 12m {vdd})
+ven     en   0  dc {vdd}  pwl(0 0 10m {vdd} 12m {vdd})
 
 xbias   vdd  0  en  vbpp  vbinj  vbosc  vbbuf  riolt_bias
 
 * ------------------------------------------------------------------------------
 * Run and figures
 * ------------------------------------------------------------------------------
+* The settled flat current comes from an operating point in the running state.
 * The step is capped at 2 us, so the ramp rises at most 0.25 mV a step and the
 * start-up transient of about a microsecond is still seen in several steps.
 .control
-save v(vdd) @n.xbias.xcore.xrdelta.nr1[ibody]
+save v(vdd) @n.xbias.xcore.xrdelta.nr1[ibody] @n.xbias.xcore.xrctat.xr.nr1[ibody]
+op
+let iref_op  = abs(@n.xbias.xcore.xrdelta.nr1[ibody])
+let ictat_op = abs(@n.xbias.xcore.xrctat.xr.nr1[ibody])
+if iref_op < 10u
+  echo "error: operating point at the zero-current state, no flat figure"
+  quit 1
+end
+set ictat_set = $&ictat_op
+
+save v(vdd) @n.xbias.xcore.xrdelta.nr1[ibody] @n.xbias.xcore.xrctat.xr.nr1[ibody]
 tran 2u 12m 0 2u uic
-let iref = abs(@n.xbias.xcore.xrdelta.nr1[ibody])
+let iref  = abs(@n.xbias.xcore.xrdelta.nr1[ibody])
+let ictat = abs(@n.xbias.xcore.xrctat.xr.nr1[ibody])
 
 meas tran iref_end  avg iref  from=11.5m to=12m
+meas tran ictat_end avg ictat from=11.5m to=12m
 let level = 0.9 * iref_end
 meas tran t90       when iref=level rise=1
 meas tran vdd90     find v(vdd) at=t90
@@ -32,6 +46,11 @@ let iref_ua   = iref_end * 1e6
 let t90_ms    = t90 * 1e3
 let vdd90_v   = vdd90
 print iref_ua t90_ms vdd90_v
+
+* flat current against its settled value
+let ictat_ua      = ictat_end * 1e6
+let flat_err_pct  = 100 * abs(ictat_end - $ictat_set) / $ictat_set
+print ictat_ua flat_err_pct
 .endc
 
 .end

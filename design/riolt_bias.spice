@@ -1,5 +1,5 @@
 * ==============================================================================
-* riolt_bias.spice -- PTAT reference with stage bias replicas
+* riolt_bias.spice -- PTAT reference, flat current and stage bias replicas
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -26,11 +26,11 @@ xr  A  B  BN  rppd  w={w}  l={(r - 70e-6 / w) * (w + 6n) / 260}
 .ends riolt_bias_res
 
 * ------------------------------------------------------------------------------
-* Bias block
+* Reference core
 * ------------------------------------------------------------------------------
 * The PMOS diode connection (GATE to DRAIN) is made in riolt_bias below, so the
 * loop testbench can open it on this same netlist.
-.subckt riolt_bias_core VDD VSS EN VBPP VBINJ VBOSC VBBUF GATE DRAIN
+.subckt riolt_bias_core VDD VSS VBOSC VBBUF GATE DRAIN FLAT
 
 * ---- delta-Vbe core ----------------------------------------------------------
 * Q1 is a diode under a mirror output and the PMOS diode sits on the Q2
@@ -81,17 +81,75 @@ xkgate  GATE   KICK  VSS  VSS  sg13_lv_nmos  w=1u     l=0.13u  ng=1
 xbleed  QB     VDD   VSS  VSS  sg13_lv_nmos  w=0.15u  l=20u  ng=1
 +       as=0.051p  ad=0.051p  ps=0.98u  pd=0.98u
 
-* ---- bias replicas -----------------------------------------------------------
-* oscillator, 4 units sharing 150 ohm
-xmosc   VBOSC  GATE  VDD   VDD  riolt_bias_leg  i=200
+* ---- flat current ------------------------------------------------------------
+* The loop holds FX at the Vbe of QX plus its emitter drop, so xmfx feeds the
+* Vbe/R current of xrctat (about 30 uA at 27 C) and the delta-Vbe current
+* that QP copies from Q1 (about 50 uA). The sum, 80 uA at 1 um per uA, rises
+* by about 1700 ppm/K rather than staying flat, because the oscillator needs
+* about 20 % more current at 85 C than at -40 C for the same swing.
+xmfx    FX     FL0   VDD  VDD  riolt_bias_leg  i=80
+xmfl0   FL0    FL0   VDD  VDD  riolt_bias_leg  i=40
+xqp     FX     QB    VSS  VSS  npn13G2
+xrctat  FX     VSS   VSS       riolt_bias_res  r=27k  w=0.5u
+
+* QX shares a 20 uA reference leg with the NMOS diode xmfny, whose mirror
+* xmfn (3 to 1) closes the loop. The 10 kohm emitter resistor cuts the loop
+* gain to about 20 dB, because FL0 holds a pole near 100 MHz.
+xqx     FY     FX     EQX  VSS  npn13G2
+xrex    EQX    VSS    VSS       riolt_bias_res  r=10k  w=0.5u
+xmfy    FY     GATE   VDD  VDD  riolt_bias_leg  i=20
+xmfny   FY     FY     VSS  VSS  sg13_lv_nmos  w=1u  l=1u  ng=1
++       as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+
+* 0 V, where the loop bench breaks the flat loop
+vfbrk   FYG    FY     dc 0  ac 0
+xmfn    FL0    FYG    VSS  VSS  sg13_lv_nmos  w=3u  l=1u  ng=1
++       as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
+
+* 8.3 pF, the largest single cmim, makes FX the dominant pole with over 80
+* degrees of margin
+xcfx    FX     VSS              cap_cmim  w=75u  l=75u
+
+* FLAT is a copy outside the loop, so the mirror gates and the legs that hang
+* on it (about 13 pF) do not load the loop. xmfn2 matches xmfn, and xmfd is
+* two 20 uA legs wide, so FLAT can drive further legs and bypass.
+xmfn2   FLAT   FYG    VSS  VSS  sg13_lv_nmos  w=3u  l=1u  ng=1
++       as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
+xmfd    FLAT   FLAT   VDD  VDD  riolt_bias_leg  i=40
+
+* ---- oscillator and buffer replicas -----------------------------------------
+* oscillator, 4 units sharing 150 ohm. 206 uA puts VBOSC about 0.17 V below the
+* supply at slow and -40 C, where the Vbe of a unit is highest.
+xmosc   VBOSC  FLAT  VDD   VDD  riolt_bias_leg  i=206
 xqosc   VBOSC  VBOSC EOSC  VSS  npn13G2
 xreosc  EOSC   VSS   VSS        riolt_bias_res  r=600  w=2u
 
-* buffer, 2 units a side sharing 20 ohm, class AB at rest
-xmbuf   VBBUF  GATE  VDD   VDD  riolt_bias_leg  i=850
+* buffer, 2 units a side sharing 20 ohm, class AB at rest, in the same ratio
+* to the oscillator as before
+xmbuf   VBBUF  FLAT  VDD   VDD  riolt_bias_leg  i=876
 xqbuf   VBBUF  VBBUF EBUF  VSS  npn13G2
 xrebuf  EBUF   VSS   VSS        riolt_bias_res  r=40   w=10u
 
+* ---- output bypass -----------------------------------------------------------
+* 1 pF each, for RF that returns through the stages' base rppd
+xcosc   VBOSC  VSS   cap_cmim  w=26u  l=26u
+xcbuf   VBBUF  VSS   cap_cmim  w=26u  l=26u
+
+* ---- wire loads --------------------------------------------------------------
+xwosc   VBOSC  VSS   cparasitic  c=20f
+xwbuf   VBBUF  VSS   cparasitic  c=20f
+xwgate  GATE   VSS   cparasitic  c=10f
+xwflat  FLAT   VSS   cparasitic  c=10f
+
+.ends riolt_bias_core
+
+* ------------------------------------------------------------------------------
+* Block
+* ------------------------------------------------------------------------------
+.subckt riolt_bias VDD VSS EN VBPP VBINJ VBOSC VBBUF
+xcore   VDD  VSS  VBOSC  VBBUF  GATE  GATE  FLAT  riolt_bias_core
+
+* ---- pair replicas -----------------------------------------------------------
 * injection pair, emitters to ground through L_S
 xminj   VBINJ  GATE  VDD   VDD  riolt_bias_leg  i=10
 xqinj   VBINJ  VBINJ VSS   VSS  npn13G2
@@ -112,24 +170,11 @@ xoffpp  VBPP   ENB   VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1
 +       as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
 * ---- output bypass -----------------------------------------------------------
-* 1 pF each, for RF that returns through the stages' base rppd
-xcosc   VBOSC  VSS   cap_cmim  w=26u  l=26u
-xcbuf   VBBUF  VSS   cap_cmim  w=26u  l=26u
 xcinj   VBINJ  VSS   cap_cmim  w=26u  l=26u
 xcpp    VBPP   VSS   cap_cmim  w=26u  l=26u
 
 * ---- wire loads --------------------------------------------------------------
-xwosc   VBOSC  VSS   cparasitic  c=20f
-xwbuf   VBBUF  VSS   cparasitic  c=20f
 xwinj   VBINJ  VSS   cparasitic  c=20f
 xwpp    VBPP   VSS   cparasitic  c=20f
-xwgate  GATE   VSS   cparasitic  c=10f
 
-.ends riolt_bias_core
-
-* ------------------------------------------------------------------------------
-* Block
-* ------------------------------------------------------------------------------
-.subckt riolt_bias VDD VSS EN VBPP VBINJ VBOSC VBBUF
-xcore   VDD  VSS  EN  VBPP  VBINJ  VBOSC  VBBUF  GATE  GATE  riolt_bias_core
 .ends riolt_bias
