@@ -118,9 +118,11 @@ xm  D  G  S  B  sg13_lv_nmos  w={w}  l={l}  ng=1
 +   as={w * 0.34u}  ad={w * 0.34u}  ps={2 * (w + 0.34u)}  pd={2 * (w + 0.34u)}
 .ends riolt_bias_nmos
 
-.subckt riolt_bias_pmos D G S B w=1u l=1u
-xm  D  G  S  B  sg13_lv_pmos  w={w}  l={l}  ng=1
-+   as={w * 0.34u}  ad={w * 0.34u}  ps={2 * (w + 0.34u)}  pd={2 * (w + 0.34u)}
+.subckt riolt_bias_pmos D G S B w=1u l=1u ng=1
+.param w_fin = {w / ng}
+xm  D  G  S  B  sg13_lv_pmos  w={w}  l={l}  ng={ng}
++   as={w_fin * 0.34u * (ng / 2 + 1)}   ad={w_fin * 0.34u * (ng + 1) / 2}
++   ps={2 * (w_fin + 0.34u) * (ng / 2 + 1)}   pd={2 * (w_fin + 0.34u) * (ng + 1) / 2}
 .ends riolt_bias_pmos
 
 * ------------------------------------------------------------------------------
@@ -142,36 +144,41 @@ xinvn   ENB    EN    VSS   VSS  riolt_bias_nmos  w=0.5u  l=0.13u
 
 * ---- sinks from the flat current ---------------------------------------------
 xlegsk  SINK   FLAT  VDD   VDD  riolt_bias_leg   i=5
-xdiosk  SINK   SINK  VSS   VSS  riolt_bias_nmos  w=2u   l=2u
+xdiosk  SINK   SINK  VSS   VSS  riolt_bias_nmos  w=2u    l=2u
 
 * ---- push-push reference -----------------------------------------------------
 * REFA carries its sink, diode and output device, about 100 uA into 1.1 kohm,
 * against 1 mA and 25 uA of the same in the 100 ohm feed. The output device's
 * transient current also flows in the replica, so its rppd is kept low.
-xsinkpp REFA   SINK  VSS   VSS  riolt_bias_nmos  w=28u  l=2u
+xsinkpp REFA   SINK  VSS   VSS  riolt_bias_nmos  w=28u   l=2u
 xrrefa  VDD    REFA  VSS        riolt_bias_res   r=575  w=1u
 
 * ---- push-push comparator ----------------------------------------------------
-xdrpp   GREFA  GREFA REFA  VDD  riolt_bias_pmos  w=4u   l=0.5u
-xskrpp  GREFA  SINK  VSS   VSS  riolt_bias_nmos  w=2u   l=2u
-xdfpp   GFA    GFA   FA    VDD  riolt_bias_pmos  w=4u   l=0.5u
-xskfpp  GFA    SINK  VSS   VSS  riolt_bias_nmos  w=2u   l=2u
-xuppp   UPPP   GREFA FA    VDD  riolt_bias_pmos  w=8u   l=0.5u
-xswpp   INTPP  ENB   UPPP  VDD  riolt_bias_pmos  w=4u   l=0.13u
-xdnpp   DNPP   GFA   REFA  VDD  riolt_bias_pmos  w=8u   l=0.5u
-xmdpp   DNPP   DNPP  VSS   VSS  riolt_bias_nmos  w=2u   l=0.5u
-xpdpp   INTPP  DNPP  VSS   VSS  riolt_bias_nmos  w=2u   l=0.5u
-* 1 pF behind 3 kohm, whose zero near 50 MHz damps the follower's and
-* the bases' poles
-xrzpp   INTPP  ZPP   VSS        riolt_bias_res   r=3k   w=1u
+xdrpp   GREFA  GREFA REFA  VDD  riolt_bias_pmos  w=4u    l=0.5u
+* 10 uA diodes and 20 uA outputs at rest, so the comparator keeps its gain
+* near balance
+xskrpp  GREFA  SINK  VSS   VSS  riolt_bias_nmos  w=4u    l=2u
+xdfpp   GFA    GFA   FA    VDD  riolt_bias_pmos  w=4u    l=0.5u
+xskfpp  GFA    SINK  VSS   VSS  riolt_bias_nmos  w=4u    l=2u
+xuppp   UPPP   GREFA FA    VDD  riolt_bias_pmos  w=8u    l=0.5u
+xswpp   INTPP  ENB   UPPP  VDD  riolt_bias_pmos  w=4u    l=0.13u
+xdnpp   DNPP   GFA   REFA  VDD  riolt_bias_pmos  w=8u    l=0.5u
+xmdpp   DNPP   DNPP  VSS   VSS  riolt_bias_nmos  w=8u    l=0.5u
+xpdpp   INTPP  DNPP  VSS   VSS  riolt_bias_nmos  w=8u    l=0.5u
+* 1 pF behind 1.5 kohm. The zero near 100 MHz holds 60 deg at rest, where
+* the undriven pair's gain is about twice its driven gain.
+xrzpp   INTPP  ZPP   VSS        riolt_bias_res   r=1.5k w=1u
 xcintpp ZPP    VSS   cap_cmim  w=25.8u  l=25.8u
 
 * ---- push-push base bias follower --------------------------------------------
 * The follower carries the bases' current, which at the pair's peak current
-* would otherwise unbalance the comparator by over 10 mV.
-xflpp   VSS    INTPP VBPP  VDD  riolt_bias_pmos  w=8u   l=0.13u
-xldpp   LDPP   FLAT  VDD   VDD  riolt_bias_leg   i=40
-xsldpp  VBPP   ENB   LDPP  VDD  riolt_bias_pmos  w=4u   l=0.13u
+* would otherwise unbalance the comparator by over 10 mV. Its 150 uA keeps the
+* output pole with the base network above 300 MHz. Narrow fingers with the
+* well on the source give about 0.47 V of Vsg, so INTPP stays near 0.25 V
+* driven and the pull-down stays saturated.
+xflpp   VSS    INTPP VBPP  VBPP  riolt_bias_pmos  w=48u   l=0.13u  ng=48
+xldpp   LDPP   FLAT  VDD   VDD  riolt_bias_leg   i=150
+xsldpp  VBPP   ENB   LDPP  VDD  riolt_bias_pmos  w=4u    l=0.13u
 
 * ---- push-push switch-off ----------------------------------------------------
 xoffpp  VBPP   ENB   VSS   VSS  riolt_bias_nmos  w=1u    l=0.13u
@@ -184,23 +191,27 @@ xlegrs  REFS   FLAT  VDD   VDD  riolt_bias_leg   i=70
 xrrefs  REFS   VSS   VSS        riolt_bias_res   r=520  w=1u
 
 * ---- injection comparator ----------------------------------------------------
-xdrs    GREFS  GREFS REFS  VSS  riolt_bias_nmos  w=2u   l=0.5u
-xsrrs   GREFS  FLAT  VDD   VDD  riolt_bias_leg   i=5
-xdfs    GFS    GFS   FS    VSS  riolt_bias_nmos  w=2u   l=0.5u
-xsrfs   GFS    FLAT  VDD   VDD  riolt_bias_leg   i=5
-xdns    INTS   GFS   REFS  VSS  riolt_bias_nmos  w=4u   l=0.5u
-xups    UPS    GREFS FS    VSS  riolt_bias_nmos  w=4u   l=0.5u
-xmus    UPS    UPS   VDD   VDD  riolt_bias_pmos  w=4u   l=0.5u
-xpus    INTS   UPS   VDD   VDD  riolt_bias_pmos  w=4u   l=0.5u
-xrzs    INTS   ZS    VSS        riolt_bias_res   r=3k   w=1u
-xcints  ZS     VSS   cap_cmim  w=25.8u  l=25.8u
+xdrs    GREFS  GREFS REFS  VSS  riolt_bias_nmos  w=2u    l=0.5u
+xsrrs   GREFS  FLAT  VDD   VDD  riolt_bias_leg   i=10
+xdfs    GFS    GFS   FS    VSS  riolt_bias_nmos  w=2u    l=0.5u
+xsrfs   GFS    FLAT  VDD   VDD  riolt_bias_leg   i=10
+xdns    INTS   GFS   REFS  VSS  riolt_bias_nmos  w=4u    l=0.5u
+xups    UPS    GREFS FS    VSS  riolt_bias_nmos  w=4u    l=0.5u
+xmus    UPS    UPS   VDD   VDD  riolt_bias_pmos  w=4u    l=0.5u
+xpus    INTS   UPS   VDD   VDD  riolt_bias_pmos  w=4u    l=0.5u
+* 0.5 pF behind 5 kohm. The sense drop is degenerated by its own 50 ohm, so
+* this loop has a quarter of the push-push gain and takes a smaller cap.
+xrzs    INTS   ZS    VSS        riolt_bias_res   r=5k   w=1u
+xcints  ZS     VSS   cap_cmim  w=18.2u  l=18.2u
 
 * ---- injection base bias follower --------------------------------------------
-xfls    VSS    INTS  VBINJ VDD  riolt_bias_pmos  w=8u   l=0.13u
+* Well on the source and narrow fingers, as in the push-push follower
+xfls    VSS    INTS  VBINJ VBINJ riolt_bias_pmos  w=16u   l=0.13u  ng=16
 xlds    VBINJ  FLAT  VDD   VDD  riolt_bias_leg   i=40
 
 * ---- output bypass -----------------------------------------------------------
-xcpp    VBPP   VSS   cap_cmim  w=11.5u  l=11.5u
+* 40 fF on VBPP, because a larger bypass slows the follower's output pole
+xcpp    VBPP   VSS   cap_cmim  w=5u  l=5u
 xcinj   VBINJ  VSS   cap_cmim  w=11.5u  l=11.5u
 
 * ---- wire loads --------------------------------------------------------------
