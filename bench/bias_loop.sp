@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------------------
 vdd     vdd    0  {vdd}
 
-xcore   vdd  0  vbosc  vbbuf  gate  drain  flat  fy  fyg  riolt_bias_core
+xcore   vdd  0  vbbuf  gate  drain  flat  fy  fyg  riolt_bias_core
 
 * ------------------------------------------------------------------------------
 * Loop break

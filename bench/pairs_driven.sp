@@ -21,7 +21,7 @@
 vdd     vdd    0      {vdd}
 vfeed   vddpp  0      {vdd}
 ven     en     0      {en * vdd}
-xbias   vdd    0      en     vbpp   vbinj  vbosc  vbbuf  fa     fs     riolt_bias
+xbias   vdd    0      en     vbpp   vbinj  vbosc  vbbuf  fa     fs     eo     riolt_bias
 
 * ------------------------------------------------------------------------------
 * Input, 50 ohm per side, 100 ps ramp at zero
@@ -79,7 +79,7 @@ xqs4    qc4    sb4    se4    0      npn13G2
 * the real feed. The 1 nF from each side to ground is a bench short at RF, so
 * the 3f current is read into a short circuit and the oscillator cannot start.
 * Collector stress is judged on the whole core by the stress bench.
-xosc    tankp  tankn  tf     vbosc  vdd    0      riolt_osc
+xosc    tankp  tankn  tf     vbosc  eo     vdd    0      riolt_osc
 xtank   tankp  tankn  tf                          riolt_tank_coil
 cshp    tankp  0      1n
 cshn    tankn  0      1n

@@ -14,7 +14,7 @@
 * ------------------------------------------------------------------------------
 vdd     vdd    0      {vdd}
 ven     en     0      {vdd}
-xbias   vdd    0      en     vbppo  vbinjo vbosc  vbbuf  fa     fs     riolt_bias
+xbias   vdd    0      en     vbppo  vbinjo vbosco vbbuf  fa     fs     eo     riolt_bias
 
 * ------------------------------------------------------------------------------
 * Loop breaks
@@ -25,6 +25,8 @@ vbrpp   vbpp   vbppo  dc 0  ac 0
 ibrpp   0      vbppo  dc 0  ac 0
 vbrinj  vbinj  vbinjo dc 0  ac 0
 ibrinj  0      vbinjo dc 0  ac 0
+vbros   vbosc  vbosco dc 0  ac 0
+ibros   0      vbosco dc 0  ac 0
 
 * ------------------------------------------------------------------------------
 * Input at rest, pairs and transformer
@@ -39,7 +41,7 @@ xxfmr      a    fa   b   fs                    riolt_transformer
 xwire   tp     tn     a      b      inp    inn    0      0      0      riolt_wiring
 
 * Tank at its DC level, as in the driven bench
-xosc    tp     tn     tf     vbosc  vdd    0      riolt_osc
+xosc    tp     tn     tf     vbosc  eo     vdd    0      riolt_osc
 xtank   tp     tn     tf                          riolt_tank_coil
 cshp    tp     0      1n
 cshn    tn     0      1n
@@ -51,7 +53,7 @@ cshn    tn     0      1n
 * is read at the first fall through 0 dB, or where the phase comes closest to
 * -180 degrees if the gain never falls below 0 dB.
 .control
-save v(vbpp) v(vbppo) v(vbinj) v(vbinjo) i(vbrpp) i(vbrinj) @n.xbias.xcore.xrdelta.nr1[ibody]
+save v(vbpp) v(vbppo) v(vbinj) v(vbinjo) v(vbosc) v(vbosco) i(vbrpp) i(vbrinj) i(vbros) @n.xbias.xcore.xrdelta.nr1[ibody]
 op
 let iref_ua = abs(@n.xbias.xcore.xrdelta.nr1[ibody]) * 1e6
 if iref_ua < 10
@@ -71,18 +73,30 @@ ac dec 40 10k 100g
 alter @vbrinj[acmag] = 0
 alter @ibrinj[acmag] = 1
 ac dec 40 10k 100g
+alter @ibrinj[acmag] = 0
+alter @vbros[acmag] = 1
+ac dec 40 10k 100g
+alter @vbros[acmag] = 0
+alter @ibros[acmag] = 1
+ac dec 40 10k 100g
 
 * Middlebrook's return ratios combined as in Tian's method, one loop a pass
 let pm_deg = 360
-foreach loop 1 2
+foreach loop 1 2 3
   if $loop = 1
     let tv = -ac1.v(vbppo) / ac1.v(vbpp)
     let ix = -ac2.i(vbrpp)
     set name = pp
-  else
+  end
+  if $loop = 2
     let tv = -ac3.v(vbinjo) / ac3.v(vbinj)
     let ix = -ac4.i(vbrinj)
     set name = inj
+  end
+  if $loop = 3
+    let tv = -ac5.v(vbosco) / ac5.v(vbosc)
+    let ix = -ac6.i(vbros)
+    set name = osc
   end
   let ti      = -(ix - 1) / ix
   let gain    = (tv * ti - 1) / (tv + ti + 2)

@@ -7,10 +7,10 @@
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
-xbias      VDD VSS EN VBPP VBINJ VBOSC VBBUF FA FS     riolt_bias
+xbias      VDD VSS EN VBPP VBINJ VBOSC VBBUF FA FS EO  riolt_bias
 xpushpush  INP INN A FA VBPP VDD VSS                   riolt_pushpush
 xinject    INP INN TP TN B FS VBINJ VSS                riolt_inject
-xosc       TP TN TF VBOSC VDD VSS                      riolt_osc
+xosc       TP TN TF VBOSC EO VDD VSS                   riolt_osc
 xtrim      TP TN TRIM1 TRIM0 VDD VSS                   riolt_trim
 xbuffer    TP TN CP CN FB OUTP OUTN VBBUF VDD VSS      riolt_buffer
 

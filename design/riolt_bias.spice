@@ -31,7 +31,7 @@ xr  A  B  BN  rppd  w={w}  l={(r - 70e-6 / w) * (w + 6n) / 260}
 * The PMOS diode connection (GATE to DRAIN) and the flat loop's NMOS diode
 * (FY to FYG) are made in riolt_bias below, so the loop testbench can open
 * them on this same netlist.
-.subckt riolt_bias_core VDD VSS VBOSC VBBUF GATE DRAIN FLAT FY FYG
+.subckt riolt_bias_core VDD VSS VBBUF GATE DRAIN FLAT FY FYG
 
 * ---- delta-Vbe core ----------------------------------------------------------
 * Q1 is a diode under a mirror output and the PMOS diode sits on the Q2
@@ -116,26 +116,17 @@ xmfn2   FLAT   FYG    VSS  VSS  sg13_lv_nmos  w=3u  l=1u  ng=1
 +       as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
 xmfd    FLAT   FLAT   VDD  VDD  riolt_bias_leg  i=40
 
-* ---- oscillator and buffer replicas -----------------------------------------
-* oscillator, 4 units sharing 150 ohm. 206 uA puts VBOSC about 0.17 V below the
-* supply at slow and -40 C, where the Vbe of a unit is highest.
-xmosc   VBOSC  FLAT  VDD   VDD  riolt_bias_leg  i=206
-xqosc   VBOSC  VBOSC EOSC  VSS  npn13G2
-xreosc  EOSC   VSS   VSS        riolt_bias_res  r=600  w=2u
-
-* buffer, 2 units a side sharing 20 ohm, class AB at rest, in the same ratio
-* to the oscillator as before
-xmbuf   VBBUF  FLAT  VDD   VDD  riolt_bias_leg  i=876
+* ---- buffer replica ----------------------------------------------------------
+* buffer, 2 units a side sharing 20 ohm, class AB at rest
+xmbuf   VBBUF  FLAT  VDD   VDD  riolt_bias_leg  i=780
 xqbuf   VBBUF  VBBUF EBUF  VSS  npn13G2
 xrebuf  EBUF   VSS   VSS        riolt_bias_res  r=40   w=10u
 
 * ---- output bypass -----------------------------------------------------------
 * 1 pF each, for RF that returns through the stages' base rppd
-xcosc   VBOSC  VSS   cap_cmim  w=26u  l=26u
 xcbuf   VBBUF  VSS   cap_cmim  w=26u  l=26u
 
 * ---- wire loads --------------------------------------------------------------
-xwosc   VBOSC  VSS   cparasitic  c=20f
 xwbuf   VBBUF  VSS   cparasitic  c=20f
 xwgate  GATE   VSS   cparasitic  c=10f
 xwflat  FLAT   VSS   cparasitic  c=10f
@@ -169,7 +160,7 @@ xm  D  G  S  B  sg13_lv_pmos  w={w}  l={l}  ng={ng}
 * output device's current grows exponentially with its own sign of error, so
 * the base bias slews fast in both directions while the quiescent current
 * stays small, and the bias node is the only slow node of the loop.
-.subckt riolt_bias_servo VDD VSS EN FLAT FA FS VBPP VBINJ
+.subckt riolt_bias_servo VDD VSS EN FLAT FA FS EO VBPP VBINJ VBOSC
 
 * ---- enable ------------------------------------------------------------------
 xinvp   ENB    EN    VDD   VDD  riolt_bias_pmos  w=1u    l=0.13u
@@ -220,8 +211,8 @@ xoffint INTPP  ENB   VSS   VSS  riolt_bias_nmos  w=1u    l=0.13u
 * ---- injection reference -----------------------------------------------------
 * REFS carries its leg, diode and output device, about 110 uA into 700 ohm,
 * against 1.5 mA and 45 uA of the same in the 50 ohm sense
-xlegrs  REFS   FLAT  VDD   VDD  riolt_bias_leg   i=70
-xrrefs  REFS   VSS   VSS        riolt_bias_res   r=520  w=1u
+xlegrs  REFS   FLAT  VDD   VDD  riolt_bias_leg   i=60
+xrrefs  REFS   VSS   VSS        riolt_bias_res   r=1.5k w=1u
 
 * ---- injection comparator ----------------------------------------------------
 xdrs    GREFS  GREFS REFS  VSS  riolt_bias_nmos  w=2u    l=0.5u
@@ -242,23 +233,53 @@ xcints  ZS     VSS   cap_cmim  w=18.2u  l=18.2u
 xfls    VSS    INTS  VBINJ VBINJ riolt_bias_pmos  w=16u   l=0.13u  ng=16
 xlds    VBINJ  FLAT  VDD   VDD  riolt_bias_leg   i=40
 
+* ---- oscillator reference ----------------------------------------------------
+* The oscillator's emitter node EO carries a 2f ripple of up to 0.1 V, which
+* the exponential comparator would rectify, so it is read through a 200 ohm
+* and 1 pF filter. The reference side carries the same 200 ohm, so that the
+* comparator's own 30 uA drop the same on both sides.
+xlegro  REFO   FLAT  VDD   VDD  riolt_bias_leg   i=60
+xrrefo  REFO   VSS   VSS        riolt_bias_res   r=1.5k w=1u
+xrfro   REFO   REFOC VSS        riolt_bias_res   r=200  w=1u
+xrfeo   EO     EOF   VSS        riolt_bias_res   r=200  w=1u
+xcfeo   EOF    VSS   cap_cmim  w=25.8u  l=25.8u
+
+* ---- oscillator comparator ---------------------------------------------------
+xdro    GREFO  GREFO REFOC VSS  riolt_bias_nmos  w=2u    l=0.5u
+xsrro   GREFO  FLAT  VDD   VDD  riolt_bias_leg   i=10
+xdfo    GFO    GFO   EOF   VSS  riolt_bias_nmos  w=2u    l=0.5u
+xsrfo   GFO    FLAT  VDD   VDD  riolt_bias_leg   i=10
+xdno    INTO   GFO   REFOC VSS  riolt_bias_nmos  w=4u    l=0.5u
+xupo    UPO    GREFO EOF   VSS  riolt_bias_nmos  w=4u    l=0.5u
+xmuo    UPO    UPO   VDD   VDD  riolt_bias_pmos  w=4u    l=0.5u
+xpuo    INTO   UPO   VDD   VDD  riolt_bias_pmos  w=4u    l=0.5u
+xrzo    INTO   ZO    VSS        riolt_bias_res   r=5k   w=1u
+xcinto  ZO     VSS   cap_cmim  w=18.2u  l=18.2u
+
+* ---- oscillator base bias follower -------------------------------------------
+xflo    VSS    INTO  VBOSC VBOSC riolt_bias_pmos  w=16u   l=0.13u  ng=16
+xldo    VBOSC  FLAT  VDD   VDD  riolt_bias_leg   i=40
+
 * ---- output bypass -----------------------------------------------------------
 * 40 fF on VBPP, because a larger bypass slows the follower's output pole
 xcpp    VBPP   VSS   cap_cmim  w=5u  l=5u
 xcinj   VBINJ  VSS   cap_cmim  w=11.5u  l=11.5u
+xcosc   VBOSC  VSS   cap_cmim  w=11.5u  l=11.5u
 
 * ---- wire loads --------------------------------------------------------------
 xwpp    VBPP   VSS   cparasitic  c=20f
 xwinj   VBINJ  VSS   cparasitic  c=20f
 xwfa    FA     VSS   cparasitic  c=20f
 xwfs    FS     VSS   cparasitic  c=20f
+xwosc   VBOSC  VSS   cparasitic  c=20f
+xweo    EO     VSS   cparasitic  c=20f
 
 .ends riolt_bias_servo
 
 * ------------------------------------------------------------------------------
 * Block
 * ------------------------------------------------------------------------------
-.subckt riolt_bias VDD VSS EN VBPP VBINJ VBOSC VBBUF FA FS
-xcore   VDD  VSS  VBOSC  VBBUF  GATE  GATE  FLAT  FY  FY    riolt_bias_core
-xservo  VDD  VSS  EN  FLAT  FA  FS  VBPP  VBINJ            riolt_bias_servo
+.subckt riolt_bias VDD VSS EN VBPP VBINJ VBOSC VBBUF FA FS EO
+xcore   VDD  VSS  VBBUF  GATE  GATE  FLAT  FY  FY           riolt_bias_core
+xservo  VDD  VSS  EN  FLAT  FA  FS  EO  VBPP  VBINJ  VBOSC  riolt_bias_servo
 .ends riolt_bias

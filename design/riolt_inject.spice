@@ -43,7 +43,7 @@ xrdb    DB    VSS   VSS       rppd     w=2u     l=2.045u
 * ------------------------------------------------------------------------------
 * Current sense at the cold end of L_S
 * ------------------------------------------------------------------------------
-xrsense FS    VSS   VSS       rppd     w=4u     l=0.5u   $ 50 ohm, 75 mV at 1.5 mA
+xrsense FS    VSS   VSS       rppd     w=4u     l=2.04u  $ 150 ohm, 135 mV at 0.9 mA
 xcsense FS    VSS   cap_cmim  w=36.5u  l=36.5u    $ 2 pF, FS grounded at 16 GHz
 
 .ends riolt_inject

@@ -2,14 +2,14 @@
 * riolt_osc.spice -- 24 GHz cross-coupled oscillator core
 * ==============================================================================
 
-.subckt riolt_osc TP TN TF VBOSC VDD VSS
+.subckt riolt_osc TP TN TF VBOSC EO VDD VSS
 
 * ------------------------------------------------------------------------------
 * Cross-coupled pair
 * ------------------------------------------------------------------------------
 * Base coupling, 80 fF, about 0.9 of the tank swing at the base
-XCCP   TN    BP    cap_cmim  w=7.25u   l=7.25u
-XCCN   TP    BN    cap_cmim  w=7.25u   l=7.25u
+XCCP   TN    BP    cap_cmim  w=5.0u    l=5.0u
+XCCN   TP    BN    cap_cmim  w=5.0u    l=5.0u
 
 * Base bias, 1 kohm. Kept low so that the base RC stays below the envelope
 * time constant, because 5 kohm let the amplitude squeg at the fast corner.

@@ -116,8 +116,8 @@ def osc_body(side):
     Both blocks come from the sign-off tool's netlist of the bench's cells."""
     return f"""vdd    vdd  0  {{vdd}}
 ven    en   0  {{vdd}}
-xbias  vdd  0  en  vbpp  vbinj  vbosc  vbbuf  vdd  0  riolt_bias
-xosc   tp   tn  tf  vbosc  vdd  0  riolt_osc
+xbias  vdd  0  en  vbpp  vbinj  vbosc  vbbuf  vdd  0  eo  riolt_bias
+xosc   tp   tn  tf  vbosc  eo  vdd  0  riolt_osc
 vtp    tp   tf  dc 0  ac 0.5    sin(0 {side:g} {DF_HZ:g})
 vtn    tn   tf  dc 0  ac 0.5 180  sin(0 {-side:g} {DF_HZ:g})"""
 
