@@ -13,8 +13,7 @@ vdd     vdd  0  dc {vdd}  pwl(0 0 10m {vdd} 12m {vdd})
 ven     en   0  dc {vdd}  pwl(0 0 10m {vdd} 12m {vdd})
 
 * The pairs are absent, so their loops' sense inputs sit at their idle levels.
-xbias   vdd  0  en  vbpp  vbinj  vbosc  vbbuf  vdd  0  0  riolt_bias
-
+xbias  vdd  0  en  vbpp  vbinj  vbosc  vbbuf  0  riolt_bias
 * ------------------------------------------------------------------------------
 * Run and figures
 * ------------------------------------------------------------------------------

@@ -14,8 +14,7 @@ vdd     vdd  0  pwl(0 0 10n {vdd} 1u {vdd} 1.0001u {vstep} 3u {vstep})
 ven     en   0  pwl(0 0 10n {vdd})
 
 * The pairs are absent, so their loops' sense inputs sit at their idle levels.
-xbias   vdd  0  en  vbpp  vbinj  vbosc  vbbuf  vdd  0  0  riolt_bias
-
+xbias  vdd  0  en  vbpp  vbinj  vbosc  vbbuf  0  riolt_bias
 * ------------------------------------------------------------------------------
 * Run and figures
 * ------------------------------------------------------------------------------

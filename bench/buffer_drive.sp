@@ -17,8 +17,7 @@ Riolt buffer driven from a tank-like source
 VDDB   vddb   0      {vdd}
 VDDR   vddr   0      {vdd}
 * The pairs are absent, so their loops' sense inputs sit at their idle levels.
-xbias  vddr   0      vddr  vbpp  vbinj  vbosc  vbbuf  vddr  0  0  riolt_bias
-
+xbias  vddr  0  vddr  vbpp  vbinj  vbosc  vbbuf  0  riolt_bias
 * ------------------------------------------------------------------------------
 * Tank-like drive
 * ------------------------------------------------------------------------------

@@ -16,8 +16,7 @@
 vdd     vdd    0      {vdd}
 ven     en     0      0
 * The push-push block is absent, so its loop's sense input sits at the supply.
-xbias   vdd    0      en     vbpp   vbinj  vbosc  vbbuf  vdd    fs  0   riolt_bias
-
+xbias  vdd  0  en  vbpp  vbinj  vbosc  vbbuf  0  riolt_bias
 * ------------------------------------------------------------------------------
 * 0 dBm input, 50 ohm per side, 100 ps ramp
 * ------------------------------------------------------------------------------

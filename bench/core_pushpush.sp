@@ -16,8 +16,7 @@
 vdd     vdd    0      {vdd}
 ven     en     0      {vdd}
 * The injection block is absent, so its loop's sense input sits at ground.
-xbias   vdd    0      en     vbpp   vbinj  vbosc  vbbuf  fa     0   0   riolt_bias
-
+xbias  vdd  0  en  vbpp  vbinj  vbosc  vbbuf  0  riolt_bias
 * ------------------------------------------------------------------------------
 * 0 dBm input
 * ------------------------------------------------------------------------------

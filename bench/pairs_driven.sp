@@ -21,7 +21,7 @@
 vdd     vdd    0      {vdd}
 vfeed   vddpp  0      {vdd}
 ven     en     0      {en * vdd}
-xbias   vdd    0      en     vbpp   vbinj  vbosc  vbbuf  fa     fs     eo     riolt_bias
+xbias   vdd    0      en     vbpp   vbinj  vbosc  vbbuf  eo     riolt_bias
 
 * ------------------------------------------------------------------------------
 * Input, 50 ohm per side, 100 ps ramp at zero
@@ -96,11 +96,8 @@ let omega = 2 * pi * fin
 * Short-circuit runs
 * ------------------------------------------------------------------------------
 * EN = 1 at -3, 0 and +3 dBm available, then EN = 0 at 0 dBm. Each run starts
-* with the input's ramp, is read over the last 16 of 160 input periods on a
-* grid of 96 points per period, and gives each pair's settling time to 5 % from
-* the mean current of every period. The whole-core benches read 5 to 10 ns
-* after the input starts, so each pair's mean over that window is also given
-* against its final value. The save list is set after every reset, because
+* with the input's ramp and is read over the last 16 of 80 input periods on a
+* grid of 96 points per period. The save list is set after every reset, because
 * reset clears the device currents from it. No figure is printed unless the
 * reference runs. The driven phase is that of the 2f tone at B against the
 * inverse of the one at A, within -180 to 180 degrees.
@@ -127,7 +124,7 @@ foreach run 1 2 3 4
   save v(vbpp) v(vbinj) v(xpushpush.b1) v(xinject.b1)
   save i(vs1) i(vs2) i(vs3) i(vs4)
   save @n.xbias.xcore.xrdelta.nr1[ibody]
-  tran $&tstep 20n 0 0.5p
+  tran $&tstep 10n 0 0.5p
   let iref_ua = mean(abs(@n.xbias.xcore.xrdelta.nr1[ibody])) * 1e6
   if iref_ua < 10
     echo "error: reference at its zero-current state, no figures"
@@ -139,8 +136,8 @@ foreach run 1 2 3 4
   let q3 = i(vs3)
   let q4 = i(vs4)
   linearize v(a) v(b) i(vtp) i(vtn) i(vfeed) v(tankp) v(vbpp) v(vbinj) v(xpushpush.b1) v(xinject.b1) q1 q2 q3 q4
-  let first = 144 * 96
-  let last = 160 * 96 - 1
+  let first = 64 * 96
+  let last = 80 * 96 - 1
   let tw = time[first, last]
   let icp = -i(vtp)[first, last]
   let icn = -i(vtn)[first, last]
@@ -158,32 +155,6 @@ foreach run 1 2 3 4
   let ipp = -mean(i(vfeed)[first, last]) * 1e3
   let ipeak = max(max(vecmax(q1[first, last]), vecmax(q2[first, last])), max(vecmax(q3[first, last]), vecmax(q4[first, last]))) * 1e3
 
-  * settling: the last period whose mean is off its final value by over 5 %
-  let feedpp = -i(vfeed)
-  let feedinj = -(i(vtp) + i(vtn))
-  let finalpp = ipp / 1e3
-  let finalinj = iinj / 1e3
-  let latepp = -1
-  let lateinj = -1
-  let period = 0
-  while period lt 160
-    let lo = period * 96
-    let hi = lo + 95
-    let meanpp = mean(feedpp[lo, hi])
-    let meaninj = mean(feedinj[lo, hi])
-    if abs(meanpp - finalpp) gt 0.05 * abs(finalpp)
-      let latepp = period
-    end
-    if abs(meaninj - finalinj) gt 0.05 * abs(finalinj)
-      let lateinj = period
-    end
-    let period = period + 1
-  end
-  let settlepp = (latepp + 1) / fin * 1e9
-  let settleinj = (lateinj + 1) / fin * 1e9
-  let windowpp = 100 * (mean(feedpp[40 * 96, 80 * 96 - 1]) / finalpp - 1)
-  let windowinj = 100 * (mean(feedinj[40 * 96, 80 * 96 - 1]) / finalinj - 1)
-
   if $run eq 2
     set i3on = "$&i3"
     set phaseon = "$&i3phase"
@@ -197,10 +168,6 @@ foreach run 1 2 3 4
     echo "xfmr_driven_phase_deg = $&driven"
     echo "b_min_on_v = $&bmin"
     echo "a_min_on_v = $&amin"
-    echo "settle_pp_ns = $&settlepp"
-    echo "settle_inj_ns = $&settleinj"
-    echo "window_pp_pct = $&windowpp"
-    echo "window_inj_pct = $&windowinj"
     let vbpp = mean(v(vbpp)[first, last])
     let vbinj = mean(v(vbinj)[first, last])
     let vtank = mean(v(tankp)[first, last])
@@ -221,10 +188,6 @@ foreach run 1 2 3 4
     echo "i3_on_m3_ua = $&i3"
     echo "ipeak_unit_m3_ma = $&ipeak"
     echo "b_min_m3_v = $&bmin"
-    echo "settle_pp_m3_ns = $&settlepp"
-    echo "settle_inj_m3_ns = $&settleinj"
-    echo "window_pp_m3_pct = $&windowpp"
-    echo "window_inj_m3_pct = $&windowinj"
   end
   if $run eq 3
     set ippp3 = "$&ipp"
@@ -234,17 +197,11 @@ foreach run 1 2 3 4
     echo "i3_on_p3_ua = $&i3"
     echo "ipeak_unit_p3_ma = $&ipeak"
     echo "b_min_p3_v = $&bmin"
-    echo "settle_pp_p3_ns = $&settlepp"
-    echo "settle_inj_p3_ns = $&settleinj"
-    echo "window_pp_p3_pct = $&windowpp"
-    echo "window_inj_p3_pct = $&windowinj"
   end
   if $run eq 4
     set i3off = "$&i3"
     echo "ipp_off_ma = $&ipp"
     echo "iinj_off_ma = $&iinj"
-    echo "settle_inj_off_ns = $&settleinj"
-    echo "window_inj_off_pct = $&windowinj"
     echo "ipeak_unit_off_ma = $&ipeak"
     echo "a2_off_v = $&a2"
     echo "b2_off_v = $&b2"

@@ -1,6 +1,6 @@
-* Riolt pair servo loop gain by Tian's double injection
+* Riolt oscillator servo loop gain by Tian's double injection
 * ==============================================================================
-* servo_loop.sp -- loop gain of each pair servo at rest
+* servo_loop.sp -- loop gain of the oscillator's current servo at rest
 * ==============================================================================
 .include design/riolt_bias.spice
 .include design/riolt_pushpush.spice
@@ -14,25 +14,18 @@
 * ------------------------------------------------------------------------------
 vdd     vdd    0      {vdd}
 ven     en     0      {vdd}
-xbias   vdd    0      en     vbppo  vbinjo vbosco vbbuf  fa     fs     eo     riolt_bias
-
+xbias  vdd  0  en  vbpp  vbinj  vbosco  vbbuf  eo  riolt_bias
 * ------------------------------------------------------------------------------
-* Loop breaks
+* Loop break
 * ------------------------------------------------------------------------------
-* Each break sits on the base bias line between the servo and its pair. Both
-* keep DC: the sources are 0 V and carry no DC current.
-vbrpp   vbpp   vbppo  dc 0  ac 0
-ibrpp   0      vbppo  dc 0  ac 0
-vbrinj  vbinj  vbinjo dc 0  ac 0
-ibrinj  0      vbinjo dc 0  ac 0
+* The break sits on the base bias line between the servo and the oscillator.
+* It keeps DC: the source is 0 V and carries no DC current.
 vbros   vbosc  vbosco dc 0  ac 0
 ibros   0      vbosco dc 0  ac 0
 
 * ------------------------------------------------------------------------------
 * Input at rest, pairs and transformer
 * ------------------------------------------------------------------------------
-* The servo holds the same average current at rest as driven, so the loop is
-* judged at its rest operating point.
 rsp     inp    0      50
 rsn     inn    0      50
 xpushpush  inp  inn  a   fa   vbpp   vdd    0  riolt_pushpush
@@ -53,7 +46,7 @@ cshn    tn     0      1n
 * is read at the first fall through 0 dB, or where the phase comes closest to
 * -180 degrees if the gain never falls below 0 dB.
 .control
-save v(vbpp) v(vbppo) v(vbinj) v(vbinjo) v(vbosc) v(vbosco) i(vbrpp) i(vbrinj) i(vbros) @n.xbias.xcore.xrdelta.nr1[ibody]
+save v(vbosc) v(vbosco) i(vbros) @n.xbias.xcore.xrdelta.nr1[ibody]
 op
 let iref_ua = abs(@n.xbias.xcore.xrdelta.nr1[ibody]) * 1e6
 if iref_ua < 10
@@ -62,62 +55,30 @@ if iref_ua < 10
 end
 echo "iref_ua = $&iref_ua"
 
-alter @vbrpp[acmag] = 1
-ac dec 40 10k 100g
-alter @vbrpp[acmag] = 0
-alter @ibrpp[acmag] = 1
-ac dec 40 10k 100g
-alter @ibrpp[acmag] = 0
-alter @vbrinj[acmag] = 1
-ac dec 40 10k 100g
-alter @vbrinj[acmag] = 0
-alter @ibrinj[acmag] = 1
-ac dec 40 10k 100g
-alter @ibrinj[acmag] = 0
 alter @vbros[acmag] = 1
 ac dec 40 10k 100g
 alter @vbros[acmag] = 0
 alter @ibros[acmag] = 1
 ac dec 40 10k 100g
 
-* Middlebrook's return ratios combined as in Tian's method, one loop a pass
-let pm_deg = 360
-foreach loop 1 2 3
-  if $loop = 1
-    let tv = -ac1.v(vbppo) / ac1.v(vbpp)
-    let ix = -ac2.i(vbrpp)
-    set name = pp
-  end
-  if $loop = 2
-    let tv = -ac3.v(vbinjo) / ac3.v(vbinj)
-    let ix = -ac4.i(vbrinj)
-    set name = inj
-  end
-  if $loop = 3
-    let tv = -ac5.v(vbosco) / ac5.v(vbosc)
-    let ix = -ac6.i(vbros)
-    set name = osc
-  end
-  let ti      = -(ix - 1) / ix
-  let gain    = (tv * ti - 1) / (tv + ti + 2)
-  let gain_db = db(gain)
-  let phase   = 180 / pi * cph(gain)
-  let t0_db   = gain_db[0]
-  if t0_db < 0
-    echo "error: loop $name has no gain at DC, no figures"
-    quit 1
-  end
-  meas ac ugf  when gain_db=0 fall=1
-  meas ac phu  find phase at=ugf
-  let pm      = 180 + phu
-  let ugf_mhz = ugf / 1e6
-  echo "t0_{$name}_db = $&t0_db"
-  echo "ugf_{$name}_mhz = $&ugf_mhz"
-  echo "pm_{$name}_deg = $&pm"
-  if pm < pm_deg
-    let pm_deg = pm
-  end
+* Middlebrook's return ratios combined as in Tian's method
+let tv      = -ac1.v(vbosco) / ac1.v(vbosc)
+let ix      = -ac2.i(vbros)
+let ti      = -(ix - 1) / ix
+let gain    = (tv * ti - 1) / (tv + ti + 2)
+let gain_db = db(gain)
+let phase   = 180 / pi * cph(gain)
+let t0_db   = gain_db[0]
+if t0_db < 0
+  echo "error: the loop has no gain at DC, no figures"
+  quit 1
 end
+meas ac f_unity  when gain_db=0 fall=1
+meas ac ph_unity find phase at=f_unity
+let pm_deg  = 180 + ph_unity
+let ugf_mhz = f_unity / 1e6
+echo "t0_db = $&t0_db"
+echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
 .endc
 

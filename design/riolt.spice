@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
-xbias      VDD VSS EN VBPP VBINJ VBOSC VBBUF FA FS EO  riolt_bias
+xbias      VDD VSS EN VBPP VBINJ VBOSC VBBUF EO        riolt_bias
 xpushpush  INP INN A FA VBPP VDD VSS                   riolt_pushpush
 xinject    INP INN TP TN B FS VBINJ VSS                riolt_inject
 xosc       TP TN TF VBOSC EO VDD VSS                   riolt_osc

@@ -118,7 +118,8 @@ xmfd    FLAT   FLAT   VDD  VDD  riolt_bias_leg  i=40
 
 * ---- buffer replica ----------------------------------------------------------
 * buffer, 2 units a side sharing 20 ohm, class AB at rest
-xmbuf   VBBUF  FLAT  VDD   VDD  riolt_bias_leg  i=780
+xmbuf   VBBUF  FLAT  VDD   VDD  riolt_bias_leg  i=360
+xmbufp  VBBUF  GATE  VDD   VDD  riolt_bias_leg  i=360
 xqbuf   VBBUF  VBBUF EBUF  VSS  npn13G2
 xrebuf  EBUF   VSS   VSS        riolt_bias_res  r=40   w=10u
 
@@ -134,7 +135,7 @@ xwflat  FLAT   VSS   cparasitic  c=10f
 .ends riolt_bias_core
 
 * ------------------------------------------------------------------------------
-* Servo devices
+* Single-finger devices
 * ------------------------------------------------------------------------------
 * One sg13_lv device of w by l, single finger, with its junctions drawn
 .subckt riolt_bias_nmos D G S B w=1u l=1u
@@ -150,88 +151,39 @@ xm  D  G  S  B  sg13_lv_pmos  w={w}  l={l}  ng={ng}
 .ends riolt_bias_pmos
 
 * ------------------------------------------------------------------------------
-* Pair servo
+* Stage bias
 * ------------------------------------------------------------------------------
-* Each loop compares the drop over its pair's feed or sense resistor with a
-* flat current in an rppd replica, and steers the base bias until the two
-* agree, so the pair's driven average current is a resistor ratio times the
-* flat current whatever the drive. Each comparator is a pair of crossed
-* common-gate devices whose sources sit on the sense and replica nodes. Each
-* output device's current grows exponentially with its own sign of error, so
-* the base bias slews fast in both directions while the quiescent current
-* stays small, and the bias node is the only slow node of the loop.
-.subckt riolt_bias_servo VDD VSS EN FLAT FA FS EO VBPP VBINJ VBOSC
+* The pairs take their base bias from replicas. The oscillator's average
+* current is held by a servo, because its class C pair rectifies its own swing
+* and would otherwise run up to saturation at the fast corner. The servo
+* compares the drop over the oscillator's 150 ohm emitter resistor with a flat
+* current in an rppd replica and steers the base bias until the two agree.
+* Its comparator is a pair of crossed common-gate devices whose sources sit on
+* the sense and replica nodes. Each output device's current grows
+* exponentially with its own sign of error, so the base bias slews fast both
+* ways while the quiescent current stays small.
+.subckt riolt_bias_servo VDD VSS EN GATE FLAT EO VBPP VBINJ VBOSC
 
 * ---- enable ------------------------------------------------------------------
 xinvp   ENB    EN    VDD   VDD  riolt_bias_pmos  w=1u    l=0.13u
 xinvn   ENB    EN    VSS   VSS  riolt_bias_nmos  w=0.5u  l=0.13u
 
-* ---- sinks from the flat current ---------------------------------------------
-xlegsk  SINK   FLAT  VDD   VDD  riolt_bias_leg   i=5
-xdiosk  SINK   SINK  VSS   VSS  riolt_bias_nmos  w=2u    l=2u
-
-* ---- push-push reference -----------------------------------------------------
-* REFA carries its sink, diode and output device, about 100 uA into 1.1 kohm,
-* against 1 mA and 25 uA of the same in the 100 ohm feed. The output device's
-* transient current also flows in the replica, so its rppd is kept low.
-xsinkpp REFA   SINK  VSS   VSS  riolt_bias_nmos  w=28u   l=2u
-xrrefa  VDD    REFA  VSS        riolt_bias_res   r=575  w=1u
-
-* ---- push-push comparator ----------------------------------------------------
-xdrpp   GREFA  GREFA REFA  VDD  riolt_bias_pmos  w=4u    l=0.5u
-* 10 uA diodes and 20 uA outputs at rest, so the comparator keeps its gain
-* near balance
-xskrpp  GREFA  SINK  VSS   VSS  riolt_bias_nmos  w=4u    l=2u
-xdfpp   GFA    GFA   FA    VDD  riolt_bias_pmos  w=4u    l=0.5u
-xskfpp  GFA    SINK  VSS   VSS  riolt_bias_nmos  w=4u    l=2u
-xuppp   UPPP   GREFA FA    VDD  riolt_bias_pmos  w=8u    l=0.5u
-xswpp   INTPP  ENB   UPPP  VDD  riolt_bias_pmos  w=4u    l=0.13u
-xdnpp   DNPP   GFA   REFA  VDD  riolt_bias_pmos  w=8u    l=0.5u
-xmdpp   DNPP   DNPP  VSS   VSS  riolt_bias_nmos  w=8u    l=0.5u
-xpdpp   INTPP  DNPP  VSS   VSS  riolt_bias_nmos  w=8u    l=0.5u
-* 1 pF behind 1.5 kohm. The zero near 100 MHz holds 60 deg at rest, where
-* the undriven pair's gain is about twice its driven gain.
-xrzpp   INTPP  ZPP   VSS        riolt_bias_res   r=1.5k w=1u
-xcintpp ZPP    VSS   cap_cmim  w=25.8u  l=25.8u
-
-* ---- push-push base bias follower --------------------------------------------
-* The follower carries the bases' current, which at the pair's peak current
-* would otherwise unbalance the comparator by over 10 mV. Its 150 uA keeps the
-* output pole with the base network above 300 MHz. Narrow fingers with the
-* well on the source give about 0.47 V of Vsg, so INTPP stays near 0.25 V
-* driven and the pull-down stays saturated.
-xflpp   VSS    INTPP VBPP  VBPP  riolt_bias_pmos  w=48u   l=0.13u  ng=48
-xldpp   LDPP   FLAT  VDD   VDD  riolt_bias_leg   i=150
-xsldpp  VBPP   ENB   LDPP  VDD  riolt_bias_pmos  w=4u    l=0.13u
-
-* ---- push-push switch-off ----------------------------------------------------
+* ---- push-push replica -------------------------------------------------------
+* class C, 2 units a side sharing 30 ohm
+xmpp    PPLEG  GATE  VDD   VDD  riolt_bias_leg   i=4
+xswpp   VBPP   ENB   PPLEG VDD  riolt_bias_pmos  w=1u    l=0.13u
+xqpp    VBPP   VBPP  EPP   VSS  npn13G2
+xrepp   EPP    VSS   VSS        riolt_bias_res   r=60   w=3.33u
 xoffpp  VBPP   ENB   VSS   VSS  riolt_bias_nmos  w=1u    l=0.13u
-xoffint INTPP  ENB   VSS   VSS  riolt_bias_nmos  w=1u    l=0.13u
 
-* ---- injection reference -----------------------------------------------------
-* REFS carries its leg, diode and output device, about 110 uA into 700 ohm,
-* against 1.5 mA and 45 uA of the same in the 50 ohm sense
-xlegrs  REFS   FLAT  VDD   VDD  riolt_bias_leg   i=60
-xrrefs  REFS   VSS   VSS        riolt_bias_res   r=1.5k w=1u
-
-* ---- injection comparator ----------------------------------------------------
-xdrs    GREFS  GREFS REFS  VSS  riolt_bias_nmos  w=2u    l=0.5u
-xsrrs   GREFS  FLAT  VDD   VDD  riolt_bias_leg   i=10
-xdfs    GFS    GFS   FS    VSS  riolt_bias_nmos  w=2u    l=0.5u
-xsrfs   GFS    FLAT  VDD   VDD  riolt_bias_leg   i=10
-xdns    INTS   GFS   REFS  VSS  riolt_bias_nmos  w=4u    l=0.5u
-xups    UPS    GREFS FS    VSS  riolt_bias_nmos  w=4u    l=0.5u
-xmus    UPS    UPS   VDD   VDD  riolt_bias_pmos  w=4u    l=0.5u
-xpus    INTS   UPS   VDD   VDD  riolt_bias_pmos  w=4u    l=0.5u
-* 0.5 pF behind 5 kohm. The sense drop is degenerated by its own 50 ohm, so
-* this loop has a quarter of the push-push gain and takes a smaller cap.
-xrzs    INTS   ZS    VSS        riolt_bias_res   r=5k   w=1u
-xcints  ZS     VSS   cap_cmim  w=18.2u  l=18.2u
-
-* ---- injection base bias follower --------------------------------------------
-* Well on the source and narrow fingers, as in the push-push follower
-xfls    VSS    INTS  VBINJ VBINJ riolt_bias_pmos  w=16u   l=0.13u  ng=16
-xlds    VBINJ  FLAT  VDD   VDD  riolt_bias_leg   i=40
+* ---- injection replica -------------------------------------------------------
+* One unit at a quarter of the pair's rest current over four times its 150 ohm
+* emitter resistor. Both pair replicas hang on the PTAT gate line, because a
+* driven class C pair's current falls as VT rises, and the PTAT rest current
+* holds the injection at 85 C.
+xminj   VBINJ  GATE  VDD   VDD  riolt_bias_leg   i=100
+xqinj   VBINJ  VBINJ EINJ  VSS  npn13G2
+xreinj  EINJ   VSS   VSS        riolt_bias_res   r=600  w=2u
 
 * ---- oscillator reference ----------------------------------------------------
 * The oscillator's emitter node EO carries a 2f ripple of up to 0.1 V, which
@@ -261,16 +213,15 @@ xflo    VSS    INTO  VBOSC VBOSC riolt_bias_pmos  w=16u   l=0.13u  ng=16
 xldo    VBOSC  FLAT  VDD   VDD  riolt_bias_leg   i=40
 
 * ---- output bypass -----------------------------------------------------------
-* 40 fF on VBPP, because a larger bypass slows the follower's output pole
-xcpp    VBPP   VSS   cap_cmim  w=5u  l=5u
-xcinj   VBINJ  VSS   cap_cmim  w=11.5u  l=11.5u
+* 1 pF on each replica, for RF that returns through the stages' base rppd.
+* The servo's output takes 0.2 pF, because a larger bypass slows its follower.
+xcpp    VBPP   VSS   cap_cmim  w=26u   l=26u
+xcinj   VBINJ  VSS   cap_cmim  w=26u   l=26u
 xcosc   VBOSC  VSS   cap_cmim  w=11.5u  l=11.5u
 
 * ---- wire loads --------------------------------------------------------------
 xwpp    VBPP   VSS   cparasitic  c=20f
 xwinj   VBINJ  VSS   cparasitic  c=20f
-xwfa    FA     VSS   cparasitic  c=20f
-xwfs    FS     VSS   cparasitic  c=20f
 xwosc   VBOSC  VSS   cparasitic  c=20f
 xweo    EO     VSS   cparasitic  c=20f
 
@@ -279,7 +230,7 @@ xweo    EO     VSS   cparasitic  c=20f
 * ------------------------------------------------------------------------------
 * Block
 * ------------------------------------------------------------------------------
-.subckt riolt_bias VDD VSS EN VBPP VBINJ VBOSC VBBUF FA FS EO
+.subckt riolt_bias VDD VSS EN VBPP VBINJ VBOSC VBBUF EO
 xcore   VDD  VSS  VBBUF  GATE  GATE  FLAT  FY  FY           riolt_bias_core
-xservo  VDD  VSS  EN  FLAT  FA  FS  EO  VBPP  VBINJ  VBOSC  riolt_bias_servo
+xservo  VDD  VSS  EN  GATE  FLAT  EO  VBPP  VBINJ  VBOSC  riolt_bias_servo
 .ends riolt_bias

@@ -45,7 +45,7 @@ XCENB  EMNB  VSS   cap_cmim  w=36.46u  l=36.46u
 * ------------------------------------------------------------------------------
 * 30 ohm. The drop grows with the driven current, which holds the collector
 * peak down at the fast corner.
-XRFB   VDD   FB    VSS  rppd      w=8u      l=0.66u
+XRFB   VDD   FB    VSS  rppd      w=9u      l=0.5u
 
 * 10 pF as two 5 pF cmim, because MIM.g allows at most 75 um a side
 XCFBA  FB    VSS   cap_cmim  w=57.68u  l=57.68u

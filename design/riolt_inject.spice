@@ -34,7 +34,7 @@ xq4b    TN    B2    B     VSS  npn13G2
 * ------------------------------------------------------------------------------
 * Node B tuning
 * ------------------------------------------------------------------------------
-xcb     B     VSS   cap_cmim  w=5.18u  l=5.18u    $ C_B 41 fF, tunes the network to 16 GHz
+xcb     B     VSS   cap_cmim  w=5.77u  l=5.77u    $ C_B 51 fF, tunes the network to 16 GHz
 
 * Damping branch, as on node A of the push-push pair
 xcdb    B     DB    cap_cmim  w=5.1u   l=5.1u

@@ -116,7 +116,7 @@ def osc_body(side):
     Both blocks come from the sign-off tool's netlist of the bench's cells."""
     return f"""vdd    vdd  0  {{vdd}}
 ven    en   0  {{vdd}}
-xbias  vdd  0  en  vbpp  vbinj  vbosc  vbbuf  vdd  0  eo  riolt_bias
+xbias  vdd  0  en  vbpp  vbinj  vbosc  vbbuf  eo  riolt_bias
 xosc   tp   tn  tf  vbosc  eo  vdd  0  riolt_osc
 vtp    tp   tf  dc 0  ac 0.5    sin(0 {side:g} {DF_HZ:g})
 vtn    tn   tf  dc 0  ac 0.5 180  sin(0 {-side:g} {DF_HZ:g})"""
