@@ -116,10 +116,16 @@ xmfn2   FLAT   FYG    VSS  VSS  sg13_lv_nmos  w=3u  l=1u  ng=1
 +       as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
 xmfd    FLAT   FLAT   VDD  VDD  riolt_bias_leg  i=40
 
+* The legs on FLAT hold several pF of gate, which xmfn2 alone would slew for
+* tens of nanoseconds after a fast supply ramp, so the start-up pulls FLAT down
+* with the gate line while the reference is low.
+xkflat  FLAT   KICK   VSS  VSS  sg13_lv_nmos  w=0.5u   l=0.5u   ng=1
++       as=0.17p   ad=0.17p   ps=1.68u  pd=1.68u
+
 * ---- buffer replica ----------------------------------------------------------
 * buffer, 2 units a side sharing 20 ohm, class AB at rest
-xmbuf   VBBUF  FLAT  VDD   VDD  riolt_bias_leg  i=360
-xmbufp  VBBUF  GATE  VDD   VDD  riolt_bias_leg  i=360
+xmbuf   VBBUF  FLAT  VDD   VDD  riolt_bias_leg  i=400
+xmbufp  VBBUF  GATE  VDD   VDD  riolt_bias_leg  i=400
 xqbuf   VBBUF  VBBUF EBUF  VSS  npn13G2
 xrebuf  EBUF   VSS   VSS        riolt_bias_res  r=40   w=10u
 
@@ -191,7 +197,7 @@ xreinj  EINJ   VSS   VSS        riolt_bias_res   r=600  w=2u
 * and 1 pF filter. The reference side carries the same 200 ohm, so that the
 * comparator's own 30 uA drop the same on both sides.
 xlegro  REFO   FLAT  VDD   VDD  riolt_bias_leg   i=60
-xrrefo  REFO   VSS   VSS        riolt_bias_res   r=1.5k w=1u
+xrrefo  REFO   VSS   VSS        riolt_bias_res   r=750  w=1u
 xrfro   REFO   REFOC VSS        riolt_bias_res   r=200  w=1u
 xrfeo   EO     EOF   VSS        riolt_bias_res   r=200  w=1u
 xcfeo   EOF    VSS   cap_cmim  w=25.8u  l=25.8u

@@ -43,8 +43,9 @@ XCENB  EMNB  VSS   cap_cmim  w=36.46u  l=36.46u
 * ------------------------------------------------------------------------------
 * Feed
 * ------------------------------------------------------------------------------
-* 30 ohm. The drop grows with the driven current, which holds the collector
-* peak down at the fast corner.
+* 22 ohm. The drop grows with the driven current, which holds the collector
+* peak down at the fast corner. 30 ohm put the collector trough 0.57 V under
+* the base peak at fast and -40 C.
 XRFB   VDD   FB    VSS  rppd      w=9u      l=0.5u
 
 * 10 pF as two 5 pF cmim, because MIM.g allows at most 75 um a side

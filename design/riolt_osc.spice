@@ -7,7 +7,9 @@
 * ------------------------------------------------------------------------------
 * Cross-coupled pair
 * ------------------------------------------------------------------------------
-* Base coupling, 80 fF, about 0.9 of the tank swing at the base
+* Base coupling, 40 fF, about 0.55 of the tank swing at the base. With
+* 80 fF the bases' peaks met the collectors' troughs with 0.86 V of forward
+* bias at fast and -40 C, and 18 fF did not start at slow and -40 C.
 XCCP   TN    BP    cap_cmim  w=5.0u    l=5.0u
 XCCN   TP    BN    cap_cmim  w=5.0u    l=5.0u
 
@@ -24,13 +26,14 @@ XQ6B   TN    BN    EO   VSS  npn13G2
 * ------------------------------------------------------------------------------
 * Emitter resistor
 * ------------------------------------------------------------------------------
-* With a fixed base bias the rectified current of a class C pair rises with
-* amplitude, so grounded emitters run up to saturation. R_E (150 ohm, about
-* 0.1 V at rest) holds the average current and so the amplitude. EO carries
-* no bypass: the pair's differential signal sees it as a virtual ground, and a
-* 2 pF bypass made the envelope squeg at the fast corner. 4 um wide rather
-* than 2 um halves the share of its contact heads.
-XRE    EO    VSS   VSS  rppd      w=4u      l=2.05u
+* The bias block's servo reads the drop over R_E (75 ohm, about 68 mV at
+* 0.9 mA) through EO and sets VBOSC so that the average current holds while
+* the rectified current of the class C pair would rise with amplitude. 75 ohm
+* rather than 150 ohm keeps VBOSC 0.15 V below the supply at slow and -40 C.
+* EO carries no bypass: the pair's differential signal sees it as a virtual
+* ground, and a 2 pF bypass made the envelope squeg at the fast corner. 4 um
+* wide rather than 2 um halves the share of its contact heads.
+XRE    EO    VSS   VSS  rppd      w=4u      l=0.89u
 
 * ------------------------------------------------------------------------------
 * Fixed tank capacitance

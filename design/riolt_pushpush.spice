@@ -32,7 +32,7 @@ xre2b   E2B   VSS   VSS       rppd     w=10u    l=0.5u
 * ------------------------------------------------------------------------------
 * Node A tuning and collector feed
 * ------------------------------------------------------------------------------
-xca     A     VSS   cap_cmim  w=5.7u  l=5.7u    $ C_A 54 fF, tunes the network to 16 GHz
+xca     A     VSS   cap_cmim  w=5.7u  l=5.7u    $ C_A 50 fF, tunes the network to 16 GHz
 xrfeed  VDD   FA    VSS       rppd     w=2u     l=0.5u   $ 100 ohm, A at VDD - 0.1 V
 xcfeed  FA    VSS   cap_cmim  w=36.5u  l=36.5u    $ 2 pF, FA grounded at 16 GHz
 

@@ -28,6 +28,8 @@ BENCHES = [
     ("signoff/riolt.toml", "bias_ramp", "slow", []),
     ("signoff/riolt.toml", "bias_loop", "tt", []),
     ("signoff/riolt.toml", "bias_step", "tt", []),
+    ("signoff/riolt.toml", "servo_loop", "tt", []),
+    ("signoff/riolt.toml", "servo_ramp", "slow", []),
     ("signoff/riolt.toml", "model", "tt", []),
     ("signoff/riolt_core.toml", "core_pushpush", "tt", []),
     ("signoff/riolt_core.toml", "core_inject", "tt", []),
