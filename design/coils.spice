@@ -8,7 +8,7 @@
 * Tank coil L_T, centre-tapped, 24 GHz
 * ------------------------------------------------------------------------------
 .subckt riolt_tank_coil TP TN TF
-.param l_half = 235p    $ re-centred from 250 pH for the larger trim legs
+.param l_half = 236p    $ re-centred from 250 pH for the larger trim legs
 .param r_half = {2 * 3.14159265 * 24e9 * l_half / 10}
 LTP  TP   TPR  {l_half}
 RTP  TPR  TF   {r_half}

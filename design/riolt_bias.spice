@@ -187,7 +187,7 @@ xoffpp  VBPP   ENB   VSS   VSS  riolt_bias_nmos  w=1u    l=0.13u
 * emitter resistor. Both pair replicas hang on the PTAT gate line, because a
 * driven class C pair's current falls as VT rises, and the PTAT rest current
 * holds the injection at 85 C.
-xminj   VBINJ  GATE  VDD   VDD  riolt_bias_leg   i=100
+xminj   VBINJ  GATE  VDD   VDD  riolt_bias_leg   i=115
 xqinj   VBINJ  VBINJ EINJ  VSS  npn13G2
 xreinj  EINJ   VSS   VSS        riolt_bias_res   r=600  w=2u
 

@@ -15,7 +15,10 @@ then run as the shortest simulation that shows it. Once the first circuit
 worked at three corners, the layout, fault and model sections of the plan were
 reviewed again against the built netlists, which gave findings 13 to 16.
 With the four HBT blocks drawn, their layout was read against Magic's RC
-extraction, which gave finding 17. The table below keeps every finding with its failing case, its severity, the fix
+extraction, which gave finding 17. The third round of the design review of
+the architecture ran the drawn blocks where the sign-off does not look and
+read the revised plan by hand. Its findings 13, 14 and 16 to 20 are findings
+18 to 24 here, in that order. The table below keeps every finding with its failing case, its severity, the fix
 and the bench or row that covers it. Every bench named here runs in
 ``signoff run signoff/riolt.toml`` or ``signoff run signoff/riolt_core.toml``
 unless the table says otherwise.
@@ -24,8 +27,9 @@ unless the table says otherwise.
 -----------
 
 The first eight findings come from the review before design, findings 9 to 12
-from the second review, findings 13 to 16 from the review before drawing, and
-finding 17 from the drawn blocks.
+from the second review, findings 13 to 16 from the review before drawing,
+finding 17 from the drawn blocks and findings 18 to 24 from the third round
+on the drawn blocks.
 Section 3 lists the repairs that were made at the same time.
 
 .. list-table::
@@ -220,6 +224,92 @@ Section 3 lists the repairs that were made at the same time.
        centroid test holds each pair's matched resistors and caps mirrored
        about its axis within 1 um, and the fault moved_resistor shows that
        it sees one moved by 1.5 um.
+
+   * - 18
+     - The band held no margin. At slow process, 1.14 V and 85 C code 00
+       free-ran at 23.73 GHz and 3 of 7 points did not lock. At fast the
+       band lost 2 points at -0.5 dBm and all 7 at -3 dBm, 4 of 10 band-edge
+       runs in 5 mismatch samples failed, and 10 fF more a tank side left 2
+       points unlocked. The lock width at 0 dBm was 2.35 % at fast, 7.42 %
+       at typical and 21.9 % at slow.
+     - serious
+     - The band rows run at -40 and 85 C at every corner, and the band
+       bench locks its two edges again at -3 dBm with the same code. The
+       injection pair is driven fully and its current set by an emitter
+       resistor, the oscillator's current is held by a servo, the trim
+       steps are about 3 % and L_T is re-centred (doc/failures.rst,
+       section 10).
+     - Rows lock_band and band_edges_low_power (bench band) at every corner
+       and both temperature ends. Mismatch at the band edges is a target of
+       make crossings (crossings/riolt_edges_mismatch.toml), not run on
+       this circuit yet.
+   * - 19
+     - The oscillator's strength and the injection moved apart over the
+       corners: free-running output 136 to 168 mV at slow against 484 to
+       531 mV at fast, and the injection of class C pairs through a 29 fF
+       divider grew with about the fifth power of the reference (0.16 % at
+       -6 dBm, 24.5 % at +3 dBm at typical).
+     - serious
+     - The oscillator's and buffer's replicas take a flat current, and a
+       servo holds the oscillator's average current at a ratio of it. The
+       injection pair is driven through 150 fF and a 150 ohm emitter
+       resistor bypassed at 16 GHz sets its driven current from a PTAT rest
+       current, so it moves by 1.27 times over 3 dB of drive.
+     - Bench pairs_driven at every corner prints each pair's current and
+       injection at -3, 0 and +3 dBm. The lock width at -3, 0 and +3 dBm at
+       every corner is a target of make lockpower, not run on this circuit
+       yet.
+   * - 20
+     - The output row and the stress rule contradict under a PTAT current:
+       250 mV needs about 0.18 V of collector swing at slow and -40 C, and
+       1.4 V of Vce allows about 0.24 V at fast and 85 C, a spread of
+       1.34 : 1 against the reference's 1.92 : 1.
+     - serious
+     - The oscillator's current is flat and servo-held, and the buffer takes
+       half its current from the flat line and half from the PTAT line.
+       What remains of the spread comes from process (about 1.6 : 1 over
+       the band runs), so this stands open.
+     - Rows output_amplitude, saturation and vce_peak at every corner and
+       both temperature ends. Rows osc_swing and buffer_output of
+       signoff/riolt_core.toml at -40 and 85 C. Open items on the pending
+       list.
+   * - 21
+     - A mirror sets only a pair's rest current. A driven exponential pair's
+       third harmonic rises about 460 times from -3 to +3 dBm, and its
+       second harmonic falls about 40 times from -40 to 85 C at 0 dBm.
+     - serious
+     - Servo loops that held each pair's driven current were built and
+       dropped, because at rest they hold the pairs at their driven current,
+       which loaded node B and surged at the reference's arrival
+       (doc/failures.rst, 10.3). The injection pair's current is set by its
+       bypassed emitter resistor. The push-push pair is still set by its
+       drive.
+     - Bench pairs_driven at every corner. The push-push pair stands on the
+       pending list.
+   * - 22
+     - A half-width of 3.6 % at 0 dBm falls to about 2.3 % at -3 dBm under
+       the growth first allowed, below the 2.6 % that a code 1.35 % from
+       24.0 GHz needs at the far edge.
+     - serious
+     - The band edges lock at -3 dBm with the band's code.
+     - Row band_edges_low_power (bench band).
+   * - 23
+     - The band at both temperature ends of three corners with four
+       free-running runs a point, edge rows and mismatch in CI came to 148 to
+       179 CPU minutes, over the 150 budget.
+     - serious
+     - One free-running run steps TRIM through the codes in band and stress,
+       the trim settles within a nanosecond of a step, and mismatch at the
+       band edges and the crossings are make targets.
+     - The CPU table of the README.
+   * - 24
+     - Saturation at 1.14 V and -40 C at typical and fast process (0.517 and
+       0.595 V in the buffer) was not a corner of CI.
+     - serious
+     - Row saturation holds at every corner and both temperature ends, read
+       from the band runs.
+     - Row saturation (bench band). It stands open in the buffer at -40 C,
+       on the pending list.
 
 3. Repairs made with the review before drawing
 ----------------------------------------------

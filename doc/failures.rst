@@ -562,3 +562,36 @@ drawn blocks, unless a note says schematic.
    at tt, slow and fast (a scratch deck). Bit 1 still needs over 2.5 ns
    to settle when it turns off, so the stepped run turns bit 1 on only,
    in the order 00, 01, 11, 10.
+
+10.8 Flat current slow to start
+   After the 10 ns supply ramp of the startup bench at slow, 1.14 V and
+   85 C the core had not started 30 ns later (1.7 mV per side against
+   100 mV). The flat line FLAT carries several pF of mirror gates and was
+   slewed by one 60 uA NMOS, so it had not settled 30 ns after the ramp
+   and the oscillator's servo, whose reference and pull-up hang on it,
+   held VBOSC low. The flat loop's 8.3 pF dominant pole was not the cause
+   (1 pF gave the same start and 42 to 49 degrees of margin). The
+   reference's start-up signal now also pulls FLAT down through a small
+   NMOS while the reference is low. A 1 um by 0.13 um device stopped the
+   slow, -40 C run with 'timestep too small' in the flat loop's copy
+   transistor, and 0.5 um by 0.5 um starts the core at both temperature
+   ends (startup, slow).
+
+10.9 Saturation in the buffer at -40 C
+   Base-collector forward bias in the buffer at -40 C reached 0.54 to
+   0.57 V at fast and 0.50 V at typical in band runs with all the above,
+   while the output at slow and both temperature ends stayed near 240 to
+   290 mV. The attempts were:
+
+   1. Buffer replica current lowered from 876 to 780 and 720 uA: 0.617 to
+      0.544 V at fast and -40 C, while slow and -40 C fell to 246 mV.
+   2. Buffer feed from 30 to 22 ohm, which lifts the collector by about
+      60 mV: 0.551 V at fast and -40 C.
+   3. Half the buffer current from the PTAT line, which lowers it at
+      -40 C: 0.549 V at fast and -40 C, and 238 mV at slow and 85 C.
+
+   The buffer's collector swing spreads about 1.6 : 1 from slow to fast
+   with its current and the tank's swing held, because of the hbt corner's
+   gain, and the base-collector forward bias and the output row pull the
+   buffer's drive in opposite directions. The row stands on the pending
+   list with its figure.
