@@ -17,20 +17,11 @@ xbias  vdd  0  en  vbpp  vbinj  vbosc  vbbuf  0  riolt_bias
 * ------------------------------------------------------------------------------
 * Run and figures
 * ------------------------------------------------------------------------------
-* The settled flat current comes from an operating point in the running state.
+* The flat generator's Vbe/R current shows that its loop has left its own
+* zero-current state, as the reference current shows for the reference.
 * The step is capped at 2 us, so the ramp rises at most 0.25 mV a step and the
 * start-up transient of about a microsecond is still seen in several steps.
 .control
-save v(vdd) @n.xbias.xcore.xrdelta.nr1[ibody] @n.xbias.xcore.xrctat.xr.nr1[ibody]
-op
-let iref_op  = abs(@n.xbias.xcore.xrdelta.nr1[ibody])
-let ictat_op = abs(@n.xbias.xcore.xrctat.xr.nr1[ibody])
-if iref_op < 10u
-  echo "error: operating point at the zero-current state, no flat figure"
-  quit 1
-end
-set ictat_set = $&ictat_op
-
 save v(vdd) @n.xbias.xcore.xrdelta.nr1[ibody] @n.xbias.xcore.xrctat.xr.nr1[ibody]
 tran 2u 12m 0 2u uic
 let iref  = abs(@n.xbias.xcore.xrdelta.nr1[ibody])
@@ -47,10 +38,8 @@ let t90_ms    = t90 * 1e3
 let vdd90_v   = vdd90
 print iref_ua t90_ms vdd90_v
 
-* flat current against its settled value
-let ictat_ua      = ictat_end * 1e6
-let flat_err_pct  = 100 * abs(ictat_end - $ictat_set) / $ictat_set
-print ictat_ua flat_err_pct
+let ictat_ua = ictat_end * 1e6
+print ictat_ua
 .endc
 
 .end

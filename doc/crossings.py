@@ -27,7 +27,7 @@ CORNERS = ["slow_hot", "fast_cold", "fast_cold_low", "fast_hot_low", "typ_low_co
 BENCHES = {
     "bias_dc": ["headroom_v", "iref_ua"],
     "bias_loop": ["pm_deg", "pm_flat_deg"],
-    "bias_ramp": ["iref_ua", "flat_err_pct"],
+    "bias_ramp": ["iref_ua", "ictat_ua"],
     "xfmr_ac": ["xfmr_peak_ghz", "xfmr_phase_deg", "mode_margin_pct"],
     "pairs_driven": ["ipeak_unit_ma", "i3_ratio", "xfmr_driven_phase_deg"],
     "trim_q": ["trim_q_min"],

@@ -32,7 +32,7 @@ the lock range against input power (section 5).
                 +----------------+              +----------------+          +-----------------+        +------------------+    per side
                         ^                              ^                            ^                           ^
                 +-------+------------------------------+----------------------------+---------------------------+--+
-                |        riolt_bias: delta-Vbe/R reference, start-up, mirrors and replicas, EN inverter               |
+                |  riolt_bias: delta-Vbe/R reference, flat current, oscillator servo, start-up, replicas, EN inverter |
                 +-----------------------------------------------------------------------------------------------------+
 ```
 
@@ -48,7 +48,7 @@ bank holds.
 | INP, INN | input | 8 GHz reference, 100 ohm differential on-chip termination, AC-coupled to the pairs |
 | OUTP, OUTN | output | 24 GHz, DC-blocked inside, each into 150 ohm AC-coupled |
 | EN | input, CMOS | 1 turns the push-push pair on (enhancement), 0 leaves conventional injection |
-| TRIM1, TRIM0 | input, CMOS | band trim code, 00 highest frequency, each step about -2 % (band bench at tt, extracted HBT blocks, section 3) |
+| TRIM1, TRIM0 | input, CMOS | band trim code, 00 highest frequency, each step about -3 % (band bench, extracted HBT blocks, section 3) |
 
 ## 3. Results
 
