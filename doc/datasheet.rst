@@ -21,8 +21,12 @@ third-harmonic current. That current locks a cross-coupled oscillator
 (riolt_osc) on a 24 GHz LC tank with a two-bit switched cmim trim
 (riolt_trim). A common-emitter LC buffer (riolt_buffer) drives 150 ohm on
 each side. The bias block (riolt_bias) holds a delta-Vbe/R reference with a
-start-up circuit, the mirrors and replicas of every block, and the inverter
-of the EN pin.
+start-up circuit, a temperature-flat current (a Vbe/R current added to a
+copy of the delta-Vbe current), the replicas that bias the pairs and the
+buffer, a servo that holds the oscillator's average current at a ratio of
+the flat current, and the inverter of the EN pin. The injection pair's
+driven current is set by a 150 ohm emitter resistor, bypassed at 16 GHz, at
+the cold end of L_S.
 
 ::
 
@@ -36,7 +40,7 @@ of the EN pin.
                 +----------------+              +----------------+          +-----------------+        +------------------+    per side
                         ^                              ^                            ^                           ^
                 +-------+------------------------------+----------------------------+---------------------------+--+
-                |        riolt_bias: delta-Vbe/R reference, start-up, mirrors and replicas, EN inverter               |
+                |  riolt_bias: delta-Vbe/R reference, flat current, oscillator servo, start-up, replicas, EN inverter |
                 +-----------------------------------------------------------------------------------------------------+
 
 With EN high the push-push pair runs and the lock range is enhanced. With EN
@@ -151,19 +155,20 @@ temperatures (start-up at 1.14 V, stress at 1.26 V, the bias rows at -40 and
 4. Electrical characteristics
 -----------------------------
 
-Every figure in this section comes from the CI run of commit b56cb8d
+Every figure in this section comes from the CI run of commit 2d41ef9
 (``.ci/run`` on a clean clone with an empty HOME, 2026-12-21), in which
 ``signoff run signoff/riolt.toml`` ended SIGNOFF OPEN: every row passed
-except lock_band and output_amplitude at slow process, 1.14 V and 85 C,
-which stand on the list of open items (Section 12). The four HBT blocks are
-simulated on their extracted netlists (Magic, capacitance only, marked C),
-while the bias block, the trim and the wiring between blocks are on
-schematic transistors and estimates, so the sign-off tool calls each row
-"met on the schematic". Section 10 gives the drawn blocks' own rows on RC
-extraction and the comparison of the two extractions. The Netlist column
-says which parts each row's bench holds. Typical is the tt corner (two
-figures are at -40 and 85 C where the row runs at both ends), and minimum
-and maximum are taken over the corners and conditions that the row runs at.
+except saturation at -40 C, the band edges at -3 dBm at 85 C at typical and
+fast and the transformer peak at fast, and the goal model_agreement was not
+measured, all of which stand on the list of open items (Section 12). The
+four HBT blocks are simulated on their extracted netlists (Magic,
+capacitance only, marked C), while the bias block, the trim and the wiring
+between blocks are on schematic transistors and estimates, so the sign-off
+tool calls each row "met on the schematic". Section 10 gives the drawn
+blocks' own rows on RC extraction. The Netlist column says which parts each
+row's bench holds. Typical is the tt corner (two figures are at -40 and
+85 C where the row runs at both ends), and minimum and maximum are taken
+over the corners and conditions that the row runs at.
 
 .. list-table::
    :header-rows: 1
@@ -179,163 +184,198 @@ and maximum are taken over the corners and conditions that the row runs at.
    * - Phase error, locked at 24.0 GHz (lock_typical)
      - code 01, peak to peak over the final 40 input periods
      - 
-     - 0.55 deg
+     - 1.44 deg
      - 
      - at most 10 deg
      - extracted HBT blocks (C)
    * - Unlocked points of 23.7 to 24.3 GHz (lock_band)
-     - 7 points, one code a corner and temperature end
+     - 7 points at 0 dBm, one code a corner and temperature end
      - 0
      - 0
-     - 2 (slow, 85 C)
-     - 0, missed at slow and 85 C
+     - 0
+     - 0
+     - extracted HBT blocks (C)
+   * - Unlocked band edges at -3 dBm (band_edges_low_power)
+     - 23.7 and 24.3 GHz with the band's code, -40 and 85 C
+     - 0
+     - 0 / 1
+     - 1 (tt and fast, 85 C)
+     - 0, missed at 85 C
      - extracted HBT blocks (C)
    * - Lock width, EN = 1 (lock_width)
      - code 01, tt only
      - 
-     - 7.27 %
+     - 9.69 %
      - 
      - at least 7 %
      - extracted HBT blocks (C)
    * - Lock width EN = 0 over EN = 1 (enhancement_ratio)
-     - code 01, tt only (EN = 0 locks over 0.47 %)
+     - code 01, tt only
      - 
-     - 0.065
+     - 0.258
      - 
      - at most 0.667
      - extracted HBT blocks (C)
    * - P(3f) - P(f) per side (fundamental_rejection)
      - worst over the band grid, -40 and 85 C
-     - 42.9 dB (slow, 85 C)
-     - 44.1 / 54.1 dB
-     - 54.1 dB
+     - 41.1 dB (slow, -40 C)
+     - 42.7 / 42.3 dB
+     - 45.9 dB
      - at least 20 dB
      - extracted HBT blocks (C)
    * - Output amplitude per side into 150 ohm (output_amplitude)
      - worst over the band grid, -40 and 85 C
-     - 122 mV (slow, 85 C); 256 mV (slow, -40 C) elsewhere
-     - 366 / 299 mV
-     - 430 mV (fast, -40 C)
-     - at least 250 mV, missed at slow and 85 C
+     - 262 mV (slow, 85 C)
+     - 375 / 327 mV
+     - 469 mV (fast, -40 C)
+     - at least 250 mV
      - extracted HBT blocks (C)
    * - Free-running output per side after a 10 ns supply ramp (startup)
      - slow, 1.14 V, -40 and 85 C, no input
-     - 144 mV (85 C)
+     - 236 mV (85 C)
      - 
-     - 198 mV (-40 C)
+     - 331 mV (-40 C)
      - at least 100 mV
      - extracted HBT blocks (C)
    * - Lock time at 24.0 GHz (mismatch_lock_time)
      - tt, 10 mismatch samples with fixed seeds
-     - 0.50 ns
+     - 0.63 ns
      - 
-     - 1.38 ns
+     - 1.88 ns
      - at most 10 ns
      - extracted HBT blocks (C)
    * - Supply power, locked at 24.0 GHz (supply_power)
      - tt, 1.2 V, 27 C
      - 
-     - 10.5 mW
+     - 11.2 mW
      - 
      - at most 30 mW
      - extracted HBT blocks (C)
    * - Highest Vce of any npn13G2 (vce_peak)
      - 1.26 V, -40 and 85 C, locked at 23.7, 24.0, 24.3 GHz, both EN
-     - 1.396 V
-     - 1.453 / 1.425 V
-     - 1.469 V (fast, -40 C)
+     - 1.331 V
+     - 1.382 / 1.346 V
+     - 1.429 V (fast, -40 C)
      - at most 1.5 V
      - extracted HBT blocks (C)
    * - P(3f) - P(2f) per side (hrr2_mismatch, stretch)
      - tt, 10 mismatch samples
-     - 42.7 dB
+     - 40.6 dB
      - 
-     - 45.5 dB
+     - 42.8 dB
      - at least 30 dB
      - extracted HBT blocks (C)
    * - Reference after a 10 ms ramp (bias_slow_ramp)
      - every corner, -40 and 85 C
      - 35.1 uA (slow, -40 C)
-     - 38.5 / 60.9 uA
-     - 67.3 uA
+     - 38.4 / 60.8 uA
+     - 67.2 uA
      - at least 30 uA
      - schematic, bias alone
    * - Phase margin of the reference loop (bias_phase_margin)
      - every corner, -40 and 85 C
-     - 91.4 deg
-     - 91.4 deg
-     - 91.4 deg
+     - 91.7 deg
+     - 91.9 deg
+     - 92.1 deg
      - at least 60 deg
      - schematic, bias alone
    * - Model lock width at 0 dBm (model_lock_width, stretch)
      - tt, parameters fitted at tt
      - 
-     - 6.88 %
+     - not measured
      - 
-     - goal: within 15 % of lock_width
-     - model, fitted on extracted HBT blocks (C)
+     - goal: within 15 % of lock_width, open
+     - model bench stops (Section 12)
    * - Transfer peak of the 16 GHz network (transformer_peak)
      - A to B, core at rest
-     - 15.62 GHz (slow)
-     - 16.03 GHz
-     - 16.48 GHz (fast)
-     - 15.2 to 16.8 GHz
+     - 15.77 GHz (slow)
+     - 16.34 GHz
+     - 17.00 GHz (fast)
+     - 15.2 to 16.8 GHz, missed at fast
      - extracted HBT blocks (C)
    * - Transfer phase at 16 GHz against v(B) = -v(A) (transformer_phase)
      - core at rest
-     - -12.3 deg (slow)
-     - -2.6 deg
-     - +7.4 deg (fast)
+     - -10.3 deg (slow)
+     - -5.6 deg
+     - -1.3 deg (fast)
      - within 30 deg
      - extracted HBT blocks (C)
    * - Distance of every mode from 8, 24 and 32 GHz (transformer_modes)
      - core at rest
-     - 31.3 % (fast)
-     - 33.1 %
-     - 35.0 %
+     - 24.5 % (fast)
+     - 27.7 %
+     - 28.4 %
      - at least 10 %
      - extracted HBT blocks (C)
    * - Driven phase of 2f at B against -2f at A (transformer_driven_phase)
      - both pairs at 0 dBm
-     - -7.5 deg (slow)
-     - -5.9 deg
-     - -4.6 deg
+     - -5.0 deg (slow)
+     - -3.9 deg
+     - -3.0 deg
      - within 30 deg
      - extracted HBT blocks (C)
    * - Peak collector current of a unit (pairs_peak_current)
      - 0 dBm
-     - 0.74 mA
-     - 0.95 mA
-     - 1.20 mA (slow)
+     - 0.67 mA
+     - 0.88 mA
+     - 1.14 mA (slow)
      - at most 3 mA
      - extracted HBT blocks (C)
    * - 3f injection current, EN = 1 over EN = 0 (pairs_enhancement)
      - 0 dBm
-     - 6.20 (slow)
-     - 9.08
-     - 9.45
+     - 2.24 (fast)
+     - 3.00
+     - 4.19
      - at least 1.6
      - extracted HBT blocks (C)
    * - Highest base-collector forward bias (saturation)
-     - slow, -40 C, locked over the band grid
-     - 
-     - 0.451 V
-     - 
-     - at most 0.5 V
+     - band runs of one code, every corner, -40 and 85 C
+     - 0.410 V (slow, 85 C)
+     - 0.566 / 0.430 V
+     - 0.593 V (fast, -40 C)
+     - at most 0.5 V, missed at -40 C
      - extracted HBT blocks (C)
    * - Q of the switched trim capacitance (trim_q)
      - 24 GHz
-     - 43.3 (slow)
-     - 49.7
+     - 43.5 (slow)
+     - 50.0
      - 52.1
      - at least 30
      - schematic, trim alone
    * - Supply less the highest bias node (bias_headroom)
      - slow, -40 and 85 C
-     - 0.188 V (-40 C)
+     - 0.198 V (-40 C)
      - 
-     - 0.232 V
+     - 0.270 V
      - at least 0.15 V
+     - extracted HBT blocks (C)
+   * - Phase margin of the flat current loop (bias_flat_phase_margin)
+     - every corner, -40 and 85 C
+     - 85.1 deg
+     - 88.3 / 87.1 deg
+     - 90.2 deg
+     - at least 60 deg
+     - schematic, bias alone
+   * - Flat generator's Vbe/R current after a 10 ms ramp (bias_flat_ramp)
+     - every corner, -40 and 85 C
+     - 26.1 uA (slow, 85 C)
+     - 32.2 / 28.6 uA
+     - 35.7 uA
+     - at least 20 uA
+     - schematic, bias alone
+   * - Phase margin of the oscillator's current servo (servo_phase_margin)
+     - every corner, -40 and 85 C, at rest
+     - 68.1 deg (fast, -40 C)
+     - 71.8 / 91.2 deg
+     - 97.5 deg
+     - at least 60 deg
+     - extracted HBT blocks (C)
+   * - Servo error after a 10 ms ramp (servo_slow_ramp)
+     - every corner, -40 and 85 C
+     - 3.6 %
+     - 4.3 / 4.5 %
+     - 5.1 %
+     - at most 10 %
      - extracted HBT blocks (C)
    * - Ring of the reference after a supply step (bias_ring)
      - every corner
@@ -365,9 +405,10 @@ extracted HBT blocks (and at 0 dBm at slow and fast). The model was run on
 the sources of commit f114a37, and the transistors on the same circuit,
 whose design, layout and benches are unchanged since commit 60eb6e5. Both
 were made on the HBT blocks as first drawn, before the ground plane of
-Section 10, and have not been run again on the redrawn blocks, where the CI
-run of Section 4 gives 7.27 % on the transistors and 6.88 % on the model at
-0 dBm and typical.
+Section 10, and have not been run again on the redrawn blocks or on the
+present circuit, where the CI run of Section 4 gives 9.69 % on the
+transistors at 0 dBm and typical and the model bench stops before its lock
+width (Section 12).
 
 .. list-table::
    :header-rows: 1
@@ -444,15 +485,16 @@ bisection searches 20 % either side of the centre, so a width near 40 %
 -------------------------------
 
 The trim switches cmim legs onto the tank, so code 00 runs highest and each
-step lowers the frequency by about 2 %. The band bench free-runs every code,
-takes the code nearest 24.0 GHz and locks over the seven points of the band
-with it, at -40 and 85 C at each corner's process and supply. The
-free-running frequencies and the codes used are listed below, from the CI
-run of Section 4.
+step lowers the frequency by about 2.5 to 3 %. The band bench takes every
+code's free-running frequency from one run that steps TRIM through 00, 01,
+11 and 10, takes the code nearest 24.0 GHz, locks the seven points of the
+band with it at 0 dBm and the two band edges again at -3 dBm, at -40 and
+85 C at each corner's process and supply. The free-running frequencies and
+the codes used are listed below, from the CI run of Section 4.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 10 10 10 10 10 14 14
+   :widths: 18 9 9 9 9 9 13 11 13
 
    * - Corner
      - 00
@@ -461,65 +503,68 @@ run of Section 4.
      - 11
      - Code used
      - Offset from 24.0 GHz
-     - Unlocked points
+     - Unlocked at 0 dBm
+     - Edges unlocked at -3 dBm
    * - tt, 1.2 V, -40 C
-     - 24.88 GHz
-     - 24.36 GHz
-     - 23.82 GHz
-     - 23.36 GHz
+     - 25.16 GHz
+     - 24.48 GHz
+     - 23.77 GHz
+     - 23.18 GHz
      - 10
-     - -0.75 %
+     - -0.96 %
+     - 0
      - 0
    * - tt, 1.2 V, 85 C
-     - 24.61 GHz
-     - 24.11 GHz
-     - 23.59 GHz
-     - 23.14 GHz
+     - 24.88 GHz
+     - 24.19 GHz
+     - 23.53 GHz
+     - 22.94 GHz
      - 01
-     - +0.45 %
+     - +0.78 %
      - 0
+     - 1 (23.7 GHz)
    * - slow, 1.14 V, -40 C
-     - 24.10 GHz
-     - 23.55 GHz
-     - 22.99 GHz
-     - 22.52 GHz
-     - 00
-     - +0.40 %
+     - 24.37 GHz
+     - 23.65 GHz
+     - 22.95 GHz
+     - 22.32 GHz
+     - 01
+     - -1.48 %
+     - 0
      - 0
    * - slow, 1.14 V, 85 C
-     - 23.83 GHz
-     - 23.30 GHz
-     - 22.76 GHz
-     - 22.30 GHz
+     - 24.14 GHz
+     - 23.38 GHz
+     - 22.69 GHz
+     - 22.07 GHz
      - 00
-     - -0.72 %
-     - 2 (24.2, 24.3 GHz)
+     - +0.59 %
+     - 0
+     - 0
    * - fast, 1.26 V, -40 C
-     - 25.72 GHz
-     - 25.23 GHz
-     - 24.72 GHz
-     - 24.28 GHz
+     - 26.06 GHz
+     - 25.31 GHz
+     - 24.70 GHz
+     - 24.04 GHz
      - 11
-     - +1.14 %
+     - +0.15 %
+     - 0
      - 0
    * - fast, 1.26 V, 85 C
-     - 25.35 GHz
-     - 24.91 GHz
-     - 24.43 GHz
-     - 24.02 GHz
+     - 25.71 GHz
+     - 25.08 GHz
+     - 24.44 GHz
+     - 23.88 GHz
      - 11
-     - +0.09 %
+     - -0.52 %
      - 0
+     - 1
 
 Every point from 23.7 to 24.3 GHz locks with the code in the table at every
-corner and temperature end except slow process at 1.14 V and 85 C, where no
-code lies above 23.83 GHz and 24.2 and 24.3 GHz do not lock (122 mV at an
-unlocked point). The fast corner locks only from about -1.3 % to +1.1 % of
-the code's free-running frequency, so code 11 at fast and 85 C must sit
-within about 0.1 % of 24.03 GHz, and the margin there is thin. The lowest
-output of a locked grid is 256 mV per side (slow, -40 C, 23.7 GHz). The
-host chooses the code per part, for example from a frequency count of the
-free-running output with the reference off.
+corner and temperature end. At -3 dBm one band edge stays unlocked at 85 C
+at typical and fast. The lowest output of a locked grid is 262 mV per side
+(slow, 85 C). The host chooses the code per part, for example from a
+frequency count of the free-running output with the reference off.
 
 .. image:: trim_codes.png
    :alt: Free-running frequency of each trim code at three corners and both temperature ends
@@ -566,13 +611,14 @@ the buffer's centre-tapped coils short it.
 9. Device stress
 ----------------
 
-The stress bench locks at 23.7, 24.0 and 24.3 GHz in both EN states, and
+The stress bench takes its code from the same stepped free-running run as
+the band bench, locks at 23.7, 24.0 and 24.3 GHz in both EN states, and
 switches enhancement on with the reference present, at 1.26 V and at -40 and
 85 C at every corner. The highest collector-emitter voltage over those runs
 is listed below, with the highest base-collector forward bias that the same
-runs printed (CI run of Section 4). Every highest Vce falls in the injection
-pair (Q3/Q4), which sits on the tank, and every highest forward bias in the
-buffer.
+runs printed (CI run of Section 4). The injection pair, which sits on the
+tank, is no longer the highest: its emitter resistor lifts node B by about
+0.13 V.
 
 .. list-table::
    :header-rows: 1
@@ -585,42 +631,41 @@ buffer.
      - Run of the highest Vce
    * - tt, -40 C
      - 10
-     - 1.453 V
-     - 0.466 V
-     - EN = 1, 24.3 GHz
+     - 1.382 V (buffer)
+     - 0.543 V
+     - EN = 1, 24.0 GHz
    * - tt, 85 C
      - 01
-     - 1.425 V
-     - 0.355 V
-     - EN = 1, 24.3 GHz
+     - 1.346 V (buffer)
+     - 0.404 V
+     - EN switched on, 24.0 GHz
    * - slow, -40 C
-     - 00
-     - 1.445 V
-     - 0.364 V
-     - EN = 1, 24.0 GHz
+     - 01
+     - 1.347 V (push-push)
+     - 0.473 V
+     - EN = 1, 24.3 GHz
    * - slow, 85 C
      - 00
-     - 1.396 V
-     - 0.224 V
+     - 1.331 V (push-push)
+     - 0.316 V
      - EN = 1, 24.3 GHz
    * - fast, -40 C
      - 11
-     - 1.469 V
-     - 0.558 V
-     - EN = 1, 24.3 GHz
+     - 1.429 V (buffer)
+     - 0.592 V
+     - EN = 1, 24.0 GHz
    * - fast, 85 C
      - 11
-     - 1.432 V
-     - 0.449 V
-     - EN = 1, 24.3 GHz
+     - 1.381 V (buffer)
+     - 0.468 V
+     - EN = 1, 23.7 GHz
 
-The row vce_peak (at most 1.5 V) is met with 31 mV to spare. The
-base-collector rule of the headroom budget (at most 0.5 V) is a row at the
-slow corner and -40 C, where it holds at 0.451 V over the band grid. At the
-stress bench's fast corner and -40 C the buffer reaches 0.558 V, and at the
-crossings of Section 12 it reached up to 0.595 V on the blocks as first
-drawn. Those cases are printed but are not rows, and they stand on the list
-of open items.
+The row vce_peak (at most 1.5 V) is met with 71 mV to spare, but the
+budget's 1.4 V at 1.26 V is exceeded by 29 mV in the buffer at fast and
+-40 C. The base-collector rule of the headroom budget (at most 0.5 V) is
+the row saturation, read by the band bench at every corner and both
+temperature ends. It is missed in the buffer at -40 C (0.593 V at fast,
+0.566 V at typical, 0.532 V at slow) and stands on the list of open items.
 
 10. Layout of the core
 ----------------------
@@ -668,23 +713,23 @@ caught, the first by LVS and the others by the centroid test.
      - 5121 um2
      - clean
      - match
-     - unit peak current at 0 dBm, at most 3 mA (1.63 mA, slow)
+     - unit peak current at 0 dBm, at most 3 mA (1.67 mA, slow)
    * - riolt_inject
-     - 3516 um2
+     - 5630 um2
      - clean
      - match
-     - unit peak current at 0 dBm, at most 3 mA (0.52 mA, slow)
+     - unit peak current at 0 dBm, at most 3 mA (0.84 mA, fast)
    * - riolt_osc
      - 6294 um2
      - clean
      - match
-     - free-running tank swing per side, at least 50 mV (447 mV, slow)
+     - free-running tank swing per side with its servo, at least 50 mV (563 mV, slow, 85 C)
    * - riolt_buffer
-     - 21481 um2
+     - 21461 um2
      - clean
      - match
      - output per side into 150 ohm at 23.7 and 24.3 GHz, at least 250 mV
-       (269 mV, slow)
+       (270 mV, slow, -40 C)
 
 The resistance of the paths that the degeneration and the ground return
 depend on, read from the RC extraction, is below. Each figure holds the
@@ -858,11 +903,12 @@ the swing, and the fit holds the describing function within 0.3 % rms from
 injection current over -10 to +6 dBm at 7.6 to 8.5 GHz, where it was fitted.
 
 The goal model_agreement asks the model's lock width at 0 dBm, fitted at
-the typical corner, to lie within 15 % of the transistors'. In the CI run
-of Section 4, on the redrawn blocks, the model gave 6.88 % against the
-transistors' 7.27 %, which is 5.4 % apart. The table above and the
-fault's figures below were made on the blocks as first drawn and have not
-been run again.
+the typical corner, to lie within 15 % of the transistors'. On the previous
+circuit, with the redrawn blocks, the model gave 6.88 % against the
+transistors' 7.27 % (CI run of commit b56cb8d). On the present circuit the
+model bench stops at its transformer fit (Section 12), so the goal is not
+measured. The table above and the fault's figures below were made on the
+blocks as first drawn and have not been run again.
 
 The planted fault reversed_winding winds L_S the other way. In a patched
 copy the xfmr_ac bench read a transfer phase of 177 degrees, against the
@@ -876,13 +922,11 @@ frequency changed, and the model's lock width fell from 7.19 % to 4.85 %.
 12. Not met and not built
 -------------------------
 
-The CI run of Section 4 met every row of the specification, the goal
-model_agreement and both planted circuit faults, except lock_band and
-output_amplitude at slow process, 1.14 V and 85 C, and ended SIGNOFF OPEN.
-The drawn core's configuration, signoff/riolt_core.toml, ended SIGNOFF PASS.
-The items below are not met or not built. Each stands on the
-project's list of open items (signoff/pending), which CI prints, except
-where the text says that it is only a note.
+The CI run of Section 4 met every other row of the specification and the
+project and both planted circuit faults, and ended SIGNOFF OPEN. The items
+below are not met or not built. Each stands on the project's list of open
+items (signoff/pending), which CI prints, except where the text says that
+it is only a note.
 
 .. list-table::
    :header-rows: 1
@@ -896,45 +940,49 @@ where the text says that it is only a note.
        drawn. The top level carries 15 fF a tank side as an estimate of that
        wiring, and bias and trim are simulated on schematic transistors.
      - assembled_core
-   * - Band at slow, 1.14 V, 85 C
-     - Code 00, the top of the range, free-runs at 23.83 GHz, so 24.2 and
-       24.3 GHz do not lock and the output falls to 122 mV at an unlocked
-       point (band in CI, extracted blocks, capacitance only). Every other
-       corner and temperature end locks all seven points.
-     - riolt:spec:lock_band, riolt:spec:output_amplitude
-   * - RC against capacitance at slow, 85 C
-     - make rccheck moves the rejection by -8.4 % and the amplitude by
-       -6.6 % there, both read at the unlocked points; every other figure
-       moves by less than 3 %.
-     - rc_check_slow_hot
-   * - Buffer forward bias when cold
-     - At 1.14 V and -40 C the buffer's base-collector junction reached
-       0.517 V at typical and 0.595 V at fast process, over the 0.5 V of the
-       headroom rule (band, make crossings, on the blocks as first drawn).
-       The row at the slow corner holds at 0.451 V.
-     - crossing_saturation
-   * - Crossings, lock range against power and model fits on the redrawn
-       blocks
-     - make crossings and make lockpower were last run on the blocks as
-       first drawn, before the ground plane, and have not been run again.
-     - note only
-   * - Model with enhancement off at 0 dBm
-     - The model does not settle into lock within the bench's window at
-       EN = 0 and 0 dBm, where the transistors lock over 0.31 %. Above
-       +2 dBm the two agree within 7 % at +3 dBm.
-     - note only
+   * - Buffer forward bias at -40 C
+     - The buffer's base-collector junction reaches 0.593 V at fast,
+       0.566 V at typical and 0.532 V at slow at -40 C, over the 0.5 V of
+       the headroom rule (band in CI). At 85 C it stays at 0.470 V or less.
+       The buffer's gain spreads with the hbt corner while the output row
+       needs its drive at slow; three attempts are recorded in the design
+       failure notes.
+     - riolt:spec:saturation
+   * - Band edges at -3 dBm at 85 C
+     - One band edge does not lock at -3 dBm at 85 C at typical (23.7 GHz
+       with code 01 at 24.19 GHz) and at fast. Every corner locks both edges
+       at -40 C, and slow locks them at 85 C.
+     - riolt:spec:band_edges_low_power
+   * - Transformer peak at fast
+     - The 16 GHz peak at rest lies at 17.00 GHz at fast against 16.8 GHz,
+       because the injection pair's rest current loads node B. The driven
+       phase, which judges the network in operation, holds at every corner.
+     - riolt:spec:transformer_peak
+   * - Model agreement
+     - The model bench stops at tt, because the 16 GHz network at rest has
+       no -3 dB width inside its sweep, so the model's transformer section
+       cannot be fitted and its lock width is not measured. The transistors
+       lock over 9.69 % at tt.
+     - riolt:goals:model_agreement_pct
+   * - Push-push current
+     - The push-push pair's driven current is still set by its drive (0.30,
+       0.77 and 1.70 mA at -3, 0 and +3 dBm at tt, pairs_driven).
+     - push_push_current
+   * - Output spread
+     - The free-running output spreads about 2.3 : 1 from slow at -40 C to
+       fast at 85 C, code by code, against about 1.3 : 1.
+     - output_spread
+   * - Lock width at -3 dBm, crossings, RC comparison
+     - make lockpower, make crossings and make rccheck were not run on this
+       circuit, so the lock width at -3 dBm of at least 7.2 % at every
+       corner, its growth to 0 dBm, the band-edge mismatch at slow and fast,
+       the crossings and the RC comparison are not shown. Their tables are
+       from earlier circuits.
+     - lock_power, crossings, rc_check
    * - Model of the buffer
      - The model's output is the tank voltage. The buffer's gain and its
        output harmonics are not modelled.
      - note only
    * - Reference above 0 dBm
-     - Device stress and the output rows were not run above 0 dBm. The lock
-       range was, in Section 5.
-     - note only
-   * - Model at slow and fast
-     - The goal holds the model to the transistors at typical only. At
-       slow the model's lock width at 0 dBm is 22 % narrower (17.0 % against
-       21.9 %) and at fast 20 % wider (2.81 % against 2.35 %), where its
-       injection fit leaves 22 % and 5 % rms error (make lockpower, on the
-       blocks as first drawn).
+     - Device stress and the output rows were not run above 0 dBm.
      - note only

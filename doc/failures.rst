@@ -595,3 +595,23 @@ drawn blocks, unless a note says schematic.
    gain, and the base-collector forward bias and the output row pull the
    buffer's drive in opposite directions. The row stands on the pending
    list with its figure.
+
+10.10 Band edges at -3 dBm at 85 C
+   The injection replica on the PTAT line sets how strongly the hot
+   corners lock. At 100 uA one band edge at -3 dBm stayed unlocked at 85 C
+   at typical, slow and fast, and at 130 uA slow locked both but the
+   second code tried at typical and 85 C stopped with 'timestep too small'
+   in the buffer. At 115 uA, with L_T at 236 pH, slow locks both edges at
+   85 C and no run stops, while typical and fast still lose one edge there
+   (CI run of commit 2d41ef9). The row stands on the pending list.
+
+10.11 The 16 GHz network at rest
+   The injection pair's rest current, which its bypassed emitter resistor
+   needs (115 uA a unit at tt), loads node B at rest. The transfer from A
+   to B fell to about 50 ohm and broadened, its peak at fast rose to
+   17.00 GHz against the 16.8 GHz limit (xfmr_ac), and the model bench's
+   transformer fit found no -3 dB width in a sweep of 8 to 28 GHz or of 4 to
+   36 GHz, so the model's lock width is not measured. C_B was raised from
+   41 to 54 fF and C_A from 44 to 50 fF, the most its drawing allows (10.5).
+   The driven phase at B, which judges the network in operation, holds at
+   every corner (-5.0 to -3.0 degrees). Both stand on the pending list.

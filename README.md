@@ -54,124 +54,116 @@ bank holds.
 
 The four HBT blocks (riolt_pushpush, riolt_inject, riolt_osc, riolt_buffer)
 are drawn, and every acceptance row whose bench holds one of them simulates
-their extracted netlists (Magic, capacitance only). The bias block and the
-trim stay on schematic transistors, and the wiring between blocks is the top
-level's estimate, so the sign-off tool calls each row "met on the
-schematic". Every figure in this section comes from the CI run of commit
-b56cb8d (`.ci/run` on a clean clone with an empty HOME, 2026-12-21), in
-which `signoff run signoff/riolt.toml` ended SIGNOFF OPEN: every row, the
-goal model_agreement and both planted circuit faults passed, except
-lock_band and output_amplitude at slow process, 1.14 V and 85 C, which
-stand on the pending list. The Margin column gives the figure against its
-limit, with the worst case's distance as a share of the limit.
+their extracted netlists (Magic, capacitance only, marked C). The bias
+block and the trim stay on schematic transistors, and the wiring between
+blocks is the top level's estimate, so the sign-off tool calls each row
+"met on the schematic". Every figure in this section comes from the CI run
+of commit 2d41ef9 (`.ci/run` on a clean clone with an empty HOME,
+2026-12-21), in which `signoff run signoff/riolt.toml` ended SIGNOFF OPEN
+and `signoff run signoff/riolt_core.toml` ended SIGNOFF PASS. The Margin column
+gives the worst figure against its limit, with the distance as a share of
+the limit.
 
 | Row | Limit | Worst | Margin | Where | Status |
 |---|---|---|---|---|---|
-| lock_typical: phase error p-p at 24.0 GHz | at most 10 deg | 0.55 deg | 9.45 deg (94 %) | tt | met, extracted HBT blocks (C) |
-| lock_band: unlocked points of 23.7 to 24.3 GHz, one code a corner and temperature | 0 | 2 | missed by 2 points | slow, 85 C (0 at every other corner and end) | open, extracted HBT blocks (C) |
-| lock_width: enhancement on, nominal code | at least 7 % | 7.27 % | 0.27 % (3.8 %) | tt | met, extracted HBT blocks (C) |
-| enhancement_ratio: width off over on | at most 0.667 | 0.065 (off 0.47 %) | 0.60 (90 %) | tt | met, extracted HBT blocks (C) |
-| fundamental_rejection: P(3f) - P(f) per side | at least 20 dB | 42.9 dB | 22.9 dB | slow, 85 C | met, extracted HBT blocks (C) |
-| output_amplitude: 3f per side into 150 ohm | at least 250 mV | 122.2 mV | missed by 127.8 mV (256.2 mV, 2.5 %, elsewhere) | slow, 85 C (slow, -40 C elsewhere) | open, extracted HBT blocks (C) |
-| startup: free-running output per side after a 10 ns ramp | at least 100 mV | 143.7 mV | 43.7 mV (44 %) | slow, 1.14 V, 85 C | met, extracted HBT blocks (C) |
-| mismatch_lock_time: 10 fixed-seed samples | at most 10 ns | 1.38 ns | 8.62 ns (86 %) | tt, sample 1 | met, extracted HBT blocks (C) |
-| supply_power: locked at 24.0 GHz, 1.2 V, 27 C | at most 30 mW | 10.5 mW | 19.5 mW (65 %) | tt | met, extracted HBT blocks (C) |
-| vce_peak: any npn13G2 at 1.26 V | at most 1.5 V | 1.469 V | 31 mV (2.1 %) | fast, -40 C | met, extracted HBT blocks (C) |
-| hrr2_mismatch (stretch): P(3f) - P(2f) per side | at least 30 dB | 42.7 dB | 12.7 dB | tt, sample 3 | met, extracted HBT blocks (C) |
-| bias_slow_ramp: reference after a 10 ms ramp | at least 30 uA | 35.1 uA | 5.1 uA (17 %) | slow, -40 C | met, schematic (bias alone) |
-| bias_phase_margin: reference loop | at least 60 deg | 91.4 deg | 31.4 deg (52 %) | fast, -40 C | met, schematic (bias alone) |
-| model_lock_width (stretch): Verilog-A model at 0 dBm | goal model_agreement: within 15 % of lock_width | 6.88 %, 5.4 % from 7.27 % | 9.6 % of the goal's 15 % | tt | met, model fitted on extracted HBT blocks (C) |
-| transformer_peak: A to B transfer peak | 15.2 to 16.8 GHz | 15.62 GHz (16.48 at fast) | 0.32 GHz (1.9 %) at fast | slow | met, extracted HBT blocks (C) |
-| transformer_phase: against v(B) = -v(A) at 16 GHz | within 30 deg | -12.3 deg | 17.7 deg | slow | met, extracted HBT blocks (C) |
-| transformer_modes: distance from 8, 24, 32 GHz | at least 10 % | 31.25 % | 21.3 % | fast | met, extracted HBT blocks (C) |
-| transformer_driven_phase: 2f at B against -2f at A, both pairs at 0 dBm | within 30 deg | -7.5 deg | 22.5 deg | slow | met, extracted HBT blocks (C) |
-| pairs_peak_current: unit driven at 0 dBm | at most 3 mA | 1.20 mA | 1.80 mA (60 %) | slow | met, extracted HBT blocks (C) |
-| pairs_enhancement: 3f injection current on over off | at least 1.6 | 6.20 | 4.60 | slow | met, extracted HBT blocks (C) |
-| saturation: base-collector forward bias of any npn13G2, locked over the band | at most 0.5 V | 0.451 V | 49 mV (9.9 %) | slow, -40 C | met, extracted HBT blocks (C) |
-| trim_q: switched trim capacitance at 24 GHz | at least 30 | 43.3 | 13.3 (44 %) | slow | met, schematic (trim alone) |
-| bias_headroom: supply less highest bias node | at least 0.15 V | 0.188 V | 38 mV (25 %) | slow, -40 C | met, extracted HBT blocks (C) |
-| bias_ring: reference ring after a supply step | at most 1 % | 0 % | 1 % | tt | met, schematic (bias alone) |
+| lock_typical: phase error p-p at 24.0 GHz | at most 10 deg | 1.44 deg | 8.56 deg (86 %) | tt | met, C |
+| lock_band: unlocked points of 23.7 to 24.3 GHz, one code a corner and temperature | 0 | 0 | met at all six points | every corner, -40 and 85 C | met, C |
+| lock_width: enhancement on, nominal code | at least 7 % | 9.69 % | 2.69 % (38 %) | tt | met, C |
+| enhancement_ratio: width off over on | at most 0.667 | 0.258 | 0.41 (61 %) | tt | met, C |
+| fundamental_rejection: P(3f) - P(f) per side | at least 20 dB | 41.1 dB | 21.1 dB | slow, -40 C | met, C |
+| output_amplitude: 3f per side into 150 ohm | at least 250 mV | 261.7 mV | 11.7 mV (4.7 %) | slow, 85 C | met, C |
+| startup: free-running output per side 30 ns after a 10 ns ramp | at least 100 mV | 236.0 mV | 136 mV (136 %) | slow, 1.14 V, 85 C | met, C |
+| mismatch_lock_time: 10 fixed-seed samples | at most 10 ns | 1.875 ns | 8.1 ns (81 %) | tt, sample 8 | met, C |
+| supply_power: locked at 24.0 GHz, 1.2 V, 27 C | at most 30 mW | 11.16 mW | 18.8 mW (63 %) | tt | met, C |
+| vce_peak: any npn13G2 at 1.26 V | at most 1.5 V | 1.429 V | 71 mV (4.7 %) | fast, -40 C | met, C |
+| hrr2_mismatch (stretch): P(3f) - P(2f) per side | at least 30 dB | 40.6 dB | 10.6 dB | tt, sample 1 | met, C |
+| bias_slow_ramp: reference after a 10 ms ramp | at least 30 uA | 35.1 uA | 5.1 uA (17 %) | slow, -40 C | met, schematic |
+| bias_phase_margin: reference loop | at least 60 deg | 91.7 deg | 31.7 deg (53 %) | fast, -40 C | met, schematic |
+| model_lock_width (stretch), goal model_agreement: within 15 % of lock_width | 15 % | not measured | the model bench stops | tt | open, see below |
+| transformer_peak: A to B transfer peak at rest | 15.2 to 16.8 GHz | 17.00 GHz | missed by 0.20 GHz | fast (15.77 slow, 16.34 tt) | open, C |
+| transformer_phase: against v(B) = -v(A) at 16 GHz | within 30 deg | -10.3 deg | 19.7 deg | slow | met, C |
+| transformer_modes: distance from 8, 24, 32 GHz | at least 10 % | 24.5 % | 14.5 % | fast | met, C |
+| transformer_driven_phase: 2f at B against -2f at A, both pairs at 0 dBm | within 30 deg | -5.0 deg | 25.0 deg | slow | met, C |
+| pairs_peak_current: unit driven at 0 dBm | at most 3 mA | 1.14 mA | 1.86 mA (62 %) | slow | met, C |
+| pairs_enhancement: 3f injection current on over off | at least 1.6 | 2.24 | 0.64 (40 %) | fast | met, C |
+| saturation: base-collector forward bias, band runs of one code | at most 0.5 V | 0.593 V | missed by 93 mV | fast, -40 C (0.566 tt and 0.532 slow at -40 C; at most 0.470 at 85 C) | open, C |
+| band_edges_low_power: 23.7 and 24.3 GHz at -3 dBm, band's code | 0 | 1 | missed by 1 point | tt and fast, 85 C (0 at the other four points) | open, C |
+| trim_q: switched trim capacitance at 24 GHz | at least 30 | 43.5 | 13.5 (45 %) | slow | met, schematic |
+| bias_headroom: supply less highest bias node | at least 0.15 V | 0.198 V | 48 mV (32 %) | slow, -40 C | met, C |
+| bias_flat_phase_margin: flat current loop | at least 60 deg | 85.1 deg | 25.1 deg (42 %) | fast, 85 C | met, schematic |
+| bias_flat_ramp: flat generator's Vbe/R current after a 10 ms ramp | at least 20 uA | 26.1 uA | 6.1 uA (30 %) | slow, 85 C | met, schematic |
+| servo_phase_margin: oscillator current servo at rest | at least 60 deg | 68.1 deg | 8.1 deg (13 %) | fast, -40 C | met, C |
+| servo_slow_ramp: servo error after a 10 ms ramp | at most 10 % | 5.1 % | 4.9 % | fast, 85 C | met, C |
+| bias_ring: reference ring after a supply step | at most 1 % | 0 % | 1 % | every corner | met, schematic |
 
 The band rows run at -40 and 85 C at each corner's process and supply. The
-band bench takes the code nearest 24.0 GHz at each point and locks over the
-grid with it. The codes and free-running frequencies that the same run
-printed are in the next table.
+band bench takes its code from one free-running run that steps TRIM through
+00, 01, 11 and 10, locks the seven grid points at 0 dBm with the code nearest
+24.0 GHz, and locks the two band edges again at -3 dBm with the same code; if
+a point fails it tries the next code. The codes and free-running
+frequencies of the same run are in the next table.
 
-| Corner | 00 | 01 | 10 | 11 | Code used | Offset from 24.0 GHz | Unlocked |
-|---|---|---|---|---|---|---|---|
-| tt, 1.2 V, -40 C | 24.88 | 24.36 | 23.82 | 23.36 GHz | 10 | -0.75 % | 0 |
-| tt, 1.2 V, 85 C | 24.61 | 24.11 | 23.59 | 23.14 GHz | 01 | +0.45 % | 0 |
-| slow, 1.14 V, -40 C | 24.10 | 23.55 | 22.99 | 22.52 GHz | 00 | +0.40 % | 0 |
-| slow, 1.14 V, 85 C | 23.83 | 23.30 | 22.76 | 22.30 GHz | 00 | -0.72 % | 2 (24.2, 24.3 GHz) |
-| fast, 1.26 V, -40 C | 25.72 | 25.23 | 24.72 | 24.28 GHz | 11 | +1.14 % | 0 |
-| fast, 1.26 V, 85 C | 25.35 | 24.91 | 24.43 | 24.02 GHz | 11 | +0.09 % | 0 |
+| Corner | 00 | 01 | 10 | 11 | Code used | Offset from 24.0 GHz | Unlocked at 0 dBm | Edges unlocked at -3 dBm |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.2 V, -40 C | 25.16 | 24.48 | 23.77 | 23.18 GHz | 10 | -0.96 % | 0 | 0 |
+| tt, 1.2 V, 85 C | 24.88 | 24.19 | 23.53 | 22.94 GHz | 01 | +0.78 % | 0 | 1 (23.7 GHz) |
+| slow, 1.14 V, -40 C | 24.37 | 23.65 | 22.95 | 22.32 GHz | 01 | -1.48 % | 0 | 0 |
+| slow, 1.14 V, 85 C | 24.14 | 23.38 | 22.69 | 22.07 GHz | 00 | +0.59 % | 0 | 0 |
+| fast, 1.26 V, -40 C | 26.06 | 25.31 | 24.70 | 24.04 GHz | 11 | +0.15 % | 0 | 0 |
+| fast, 1.26 V, 85 C | 25.71 | 25.08 | 24.44 | 23.88 GHz | 11 | -0.52 % | 0 | 1 (24.3 GHz) |
 
-With enhancement on, the core locks from 23.10 to 24.84 GHz at typical on
-code 01, and with it off from 24.12 to 24.24 GHz (lockrange bench, same
-run). At fast the lock spans only about -1.3 % to +1.1 % of the code's
-free-running frequency, so code 11 must sit within about 0.1 % of
-24.03 GHz there, and at slow and 85 C no code lies above 23.83 GHz. The
-lock holds over the whole range only once the circuit keeps the
-oscillator's strength and the injection together over temperature, which
-is not built yet. The startup bench read a reference current of 36.7 uA at
--40 C and 50.5 uA at 85 C, 30 ns after the ramp at slow and 1.14 V.
+Every point of the grid locks at every corner and both temperature ends,
+and both band edges lock at -3 dBm except one at 85 C at typical and fast,
+where the injection of the class C pair weakens as VT rises. The lockrange
+bench gives a lock from 23.13 to 25.48 GHz at typical with enhancement
+on and from 24.00 to 24.61 GHz with it off (same run). The base-collector
+forward bias of the buffer at -40 C is over the 0.5 V rule at every
+process, because the buffer's gain spreads with the hbt corner while the
+output row needs its drive at slow (doc/failures.rst, 10.9).
+
+The design behind these figures (doc/failures.rst, section 10): the
+oscillator's and buffer's replicas take a flat current (a Vbe/R current
+added to a copy of the delta-Vbe current), a servo holds the oscillator's
+average current at a ratio of it, the injection pair is driven fully through
+150 fF with a 150 ohm emitter resistor bypassed at 16 GHz that sets its
+driven current, its rest current comes from the PTAT line so that it holds
+at 85 C, and the trim steps are about 3 %. The push-push pair is still set
+by its drive. The model bench stops at tt, because the 16 GHz network at
+rest, loaded by the injection pair's rest current, has no -3 dB width inside
+the bench's sweep, so the goal model_agreement is not measured.
 
 The four drawn blocks pass DRC with no error and match their schematics in
-LVS, and each block's own row runs on Magic's RC extraction, so the wire
-resistance is in those figures (`signoff run signoff/riolt_core.toml` in the
-same CI run, SIGNOFF PASS).
+LVS, and each block's own row runs on Magic's RC extraction at -40 and 85 C
+at each corner, so the wire resistance is in those figures
+(`signoff run signoff/riolt_core.toml` in the same CI run).
 
 | Block | Row | Limit | Worst, RC extraction | Area |
 |---|---|---|---|---|
-| riolt_pushpush | pushpush_peak_current: unit peak at 0 dBm | at most 3 mA | 1.63 mA, slow | 5121 um2 |
-| riolt_inject | inject_peak_current: unit peak at 0 dBm | at most 3 mA | 0.52 mA, slow | 3516 um2 |
-| riolt_osc | osc_swing: free-running tank swing per side | at least 50 mV | 447 mV, slow | 6294 um2 |
-| riolt_buffer | buffer_output: per side into 150 ohm at 23.7 and 24.3 GHz | at least 250 mV | 268.8 mV, slow | 21481 um2 |
+| riolt_pushpush | pushpush_peak_current: unit peak at 0 dBm | at most 3 mA | 1.67 mA, slow | 5121 um2 |
+| riolt_inject | inject_peak_current: unit peak at 0 dBm | at most 3 mA | 0.84 mA, fast | 5630 um2 |
+| riolt_osc | osc_swing: free-running tank swing per side, with its servo | at least 50 mV | 563 mV, slow, 85 C | 6294 um2 |
+| riolt_buffer | buffer_output: per side into 150 ohm at 23.7 and 24.3 GHz | at least 250 mV | 270.0 mV, slow, -40 C | 21461 um2 |
 
 Each block is simulated alone there, with the coils and the bias that it
-needs on schematic, at the drawn core's three corners (tt; ss at 1.14 V and
--40 C; ff at 1.26 V and 85 C). The three planted layout faults were caught:
-one unit strapped to the other side's collector (LVS), a unit swapped in the
-interleave and a base resistor moved 1.5 um off its mirror place (both by
-the centroid test).
+needs on schematic, at the drawn core's three corners (tt; ss at 1.14 V;
+ff at 1.26 V), each at -40 and 85 C. The three planted layout faults were
+caught: one unit strapped to the other side's collector (LVS), a unit
+swapped in the interleave and a base resistor moved 1.5 um off its mirror
+place (both by the centroid test).
 
-`make rccheck` (outside CI) runs lock24 at typical, band at slow and 85 C
-and each block's own bench at slow on both extractions of the same layout
-and writes doc/rc_check.csv. Its last run, on commit 3cd2f86, whose circuit
-and layout the CI run above signed off, gave the moves below (RC against
-capacitance only).
-
-| Bench | Figure | Capacitance only | RC | Move |
-|---|---|---|---|---|
-| lock24, tt | phase error p-p | 0.554 deg | 0.549 deg | -0.85 % |
-| lock24, tt | amplitude | 360.7 mV | 350.3 mV | -2.89 % |
-| lock24, tt | fundamental rejection | 56.0 dB | 54.6 dB | -2.61 % |
-| lock24, tt | supply power | 10.53 mW | 10.39 mW | -1.33 % |
-| band, slow, 85 C | code, f0, unlocked points | 00, 23.83 GHz, 2 | 00, 23.84 GHz, 2 | 0, +0.04 %, 0 |
-| band, slow, 85 C | fundamental rejection | 42.9 dB | 39.3 dB | -8.36 % |
-| band, slow, 85 C | amplitude | 122.2 mV | 114.2 mV | -6.58 % |
-| band, slow, 85 C | supply power, forward bias | 8.70 mW, 0.310 V | 8.60 mW, 0.307 V | -1.16 %, -0.80 % |
-| core_pushpush, slow | 2f current, average, unit peak | 2250 uA, 1.054 mA, 1.644 mA | 2220 uA, 1.047 mA, 1.625 mA | -1.36 %, -0.67 %, -1.12 % |
-| core_inject, slow | 3f current, average, unit peak, 2f at B | 90.2 uA, 0.560 mA, 0.510 mA, 47.9 mV | 90.7 uA, 0.569 mA, 0.516 mA, 48.2 mV | +0.55 %, +1.59 %, +1.33 %, +0.62 % |
-| core_osc, slow | frequency, swing | 29.19 GHz, 457.3 mV | 29.22 GHz, 446.9 mV | +0.09 %, -2.28 % |
-| buffer_drive, slow | output, h2, current, Vce, forward bias | 273.0 mV, -10.49 dBc, 3.76 mA, 1.134 V, 0.371 V | 268.8 mV, -10.55 dBc, 3.72 mA, 1.129 V, 0.374 V | -1.53 %, -0.49 %, -1.01 %, -0.43 %, +1.00 % |
-
-Every figure moves by less than 3 % except the rejection and amplitude at
-slow and 85 C, which are read at the two unlocked points, where the output
-beats and moves with any small change; that case stands on the pending list
-as rc_check_slow_hot. Part of every move is not wiring: Magic puts about
-7.5/w ohm (w in um) on each rppd head, where the kit's model, flagged as
-extracted, takes off 4.5/w, so every rppd reads about 6/w ohm higher on RC
-than on capacitance.
+`make rccheck`, `make crossings` and `make lockpower` (outside CI) were not
+run on this circuit. Their tables (doc/rc_check.csv, doc/crossings.csv,
+doc/lock_power.csv) are from the circuits named in sections 5 and 6 and in
+the datasheet, section 10, and each stands on the pending list.
 
 The project's own list of open items, `signoff/pending`, which CI prints,
-holds five rows: assembled_core (the bias, the trim and the wiring between
-blocks are not drawn), lock_band and output_amplitude at slow process,
-1.14 V and 85 C, rc_check_slow_hot, and crossing_saturation (the buffer's
-base-collector junction reached 0.517 to 0.595 V at 1.14 V and -40 C at
-typical and fast process in the last crossings run, on the blocks as drawn
-before the ground plane). Each is described with its figure in the
-datasheet, section 12.
+holds ten rows: assembled_core (the bias, the trim and the wiring between
+blocks are not drawn), saturation, band_edges_low_power and
+transformer_peak with their figures above, the goal model_agreement (not
+measured), push_push_current (the push-push pair is still set by its drive),
+output_spread (about 2.3 : 1 against about 1.3 : 1), and lock_power,
+crossings and rc_check, which were not run on this circuit. The datasheet,
+section 12, describes each.
 
 ## 4. Layout
 
@@ -194,7 +186,10 @@ written by the same script.
 ![The four drawn blocks](doc/riolt_core.png)
 
 The resistance of each emitter, degeneration and ground path, read from
-Magic's RC extraction of the drawn blocks, is in the next table. Each figure
+Magic's RC extraction of the drawn blocks (CI run of section 3 for the
+oscillator's and the injection pair's emitter resistors, which changed; the
+previous drawing's figures for the rest, whose paths are unchanged), is in
+the next table. Each figure
 holds the rppd head's contact (about 7.5/w ohm a head, w in um), which is
 part of the resistor and is given apart where it dominates. Magic puts no
 resistance on the wire into an npn13G2, so the short strap from each unit to
@@ -204,7 +199,8 @@ its stack is estimated from the geometry (about 0.1 ohm).
 |---|---|---|---|
 | riolt_pushpush | each emitter to its 20 ohm resistor, and its ground end to VSS | 0.98 to 1.03 and 0.71 to 0.77 ohm, of which about 0.7 ohm a head is contact, so 0.3 ohm of wiring | 1.5 % |
 | riolt_inject | the four emitters to C_B and to the damping branch (node B) | 0.54 ohm, equal on both sides | not a resistor |
-| riolt_osc | emitter strap to the 150 ohm tail, and its ground end to VSS | 1.6 ohm (about 1.9 ohm a head is contact), 3.0 ohm with the head | under 1 % |
+| riolt_inject | node FS to its 150 ohm emitter resistor and to its 2 pF bypass, and the resistor's ground end to VSS | 2.86, 0.03 and 2.62 ohm, of which about 1.9 ohm a head is contact | about 1.1 % |
+| riolt_osc | emitter node EO to the 75 ohm emitter resistor, and its ground end to VSS | 1.78 and 1.76 ohm, almost all of it the heads' contact (about 1.9 ohm a head) | under 1 % of wiring |
 | riolt_buffer | each emitter to its bypass cap, to its 40 ohm resistor, and ground end to VSS | 0.21, 1.41 and 1.52 ohm, of which 1.27 ohm a head is contact and pad, so about 0.2 ohm of wiring a side | 0.5 % |
 
 The centroid test (`tests/test_centroid.py`) reads the built GDS. It traces
@@ -233,16 +229,17 @@ the fits and their errors.
 
 | Corner | Model at 0 dBm, EN = 1 | Transistors at 0 dBm, EN = 1 | Run |
 |---|---|---|---|
-| tt | 6.88 % | 7.27 % | CI run of section 3 (redrawn blocks, C) |
-| slow | 17.0 % | 21.9 % | make lockpower, blocks as first drawn (C) |
-| fast | 2.81 % | 2.35 % | make lockpower, blocks as first drawn (C) |
+| tt | 6.88 % | 7.27 % | CI run of commit b56cb8d (previous circuit, redrawn blocks, C) |
+| slow | 17.0 % | 21.9 % | make lockpower, previous circuit, blocks as first drawn (C) |
+| fast | 2.81 % | 2.35 % | make lockpower, previous circuit, blocks as first drawn (C) |
 
-The goal model_agreement holds the model to the transistors at typical
-only. At slow the model was 22 % narrower and at fast 20 % wider, where its
-injection fit left 22 % and 5 % rms error. The slow and fast rows and the
-lock range against input power below were made on the blocks as first
-drawn, before the ground plane, and have not been run again on the redrawn
-blocks.
+These rows belong to the previous circuit, whose pairs were lightly driven
+class C pairs on the PTAT reference. On the present circuit the model bench
+stops at tt (section 3): the injection pair's rest current loads node B, so
+the 16 GHz network at rest has no -3 dB width inside the bench's sweep and
+the model's transformer section cannot be fitted. The goal model_agreement
+therefore stands on the pending list, not measured. The lock range against
+input power below was also made on the previous circuit.
 
 `make lockpower` (outside CI) sweeps the model's lock range from -10 to
 +6 dBm at the three corners in both EN states, runs the transistors' lock
@@ -268,20 +265,21 @@ holds the saturation row, at the crossings of the ranges
 (`crossings/riolt_crossings.toml`, outside CI) and writes `doc/crossings.csv`.
 Its last run (commit 53a4a2b, 2026-12-21, extracted HBT blocks as first
 drawn, before the ground plane, with bias and trim on schematic transistors,
-30 minutes on 8 cores and 171 CPU minutes) found the following misses. It has
-not been run again on the redrawn blocks. Slow process at 1.14 V and 85 C is
-now a point of the band rows in CI, where it is still missed (section 3), so
-it stands on the pending list under those rows; the saturation misses stand
-as crossing_saturation.
+30 minutes on 8 cores and 171 CPU minutes) found the misses below, on a
+circuit that has since been replaced. It has not been run on the present
+circuit, so the whole target stands on the pending list as crossings. The
+target now also runs the band edges at -3 dBm at every crossing and the
+band edges in five mismatch samples at slow and fast, each sample on its own
+code (crossings/riolt_edges_mismatch.toml).
 
-| Crossing | Bench | Row | Limit | Figure | Pending item |
-|---|---|---|---|---|---|
-| slow process, 1.14 V, 85 C | band | lock_band | 0 unlocked points | 3 (24.1 to 24.3 GHz; code 00 free-runs at 23.73 GHz) | riolt:spec:lock_band |
-| slow process, 1.14 V, 85 C | band | output_amplitude | at least 250 mV | 112 mV, at an unlocked point | riolt:spec:output_amplitude |
-| typical, 1.14 V, -40 C | band | saturation | at most 0.5 V | 0.517 V, buffer | crossing_saturation |
-| fast process, 1.14 V, -40 C | band | saturation | at most 0.5 V | 0.595 V, buffer | crossing_saturation |
-| fast process, 1.26 V, -40 C | band | saturation | at most 0.5 V | 0.547 V, buffer | crossing_saturation |
-| res and cap at wcs, hbt at bcs, 1.2 V, 27 C | band | saturation | at most 0.5 V | 0.519 V, buffer | crossing_saturation |
+| Crossing | Bench | Row | Limit | Figure, previous circuit |
+|---|---|---|---|---|
+| slow process, 1.14 V, 85 C | band | lock_band | 0 unlocked points | 3 (24.1 to 24.3 GHz; code 00 free-runs at 23.73 GHz) |
+| slow process, 1.14 V, 85 C | band | output_amplitude | at least 250 mV | 112 mV, at an unlocked point |
+| typical, 1.14 V, -40 C | band | saturation | at most 0.5 V | 0.517 V, buffer |
+| fast process, 1.14 V, -40 C | band | saturation | at most 0.5 V | 0.595 V, buffer |
+| fast process, 1.26 V, -40 C | band | saturation | at most 0.5 V | 0.547 V, buffer |
+| res and cap at wcs, hbt at bcs, 1.2 V, 27 C | band | saturation | at most 0.5 V | 0.519 V, buffer |
 
 Every other row that those benches hold was met at every crossing, on the
 extracted HBT blocks with bias and trim on schematic transistors. The bias
