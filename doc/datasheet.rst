@@ -765,15 +765,13 @@ strap from each unit to its stack is estimated from the geometry (about
 
 ``make rccheck`` (doc/rc_check.py, which writes doc/rc_check.csv) runs
 lock24 at typical, band at slow and 85 C and each block's own bench at slow
-on both extractions of the same layout. Its last run, on commit 3cd2f86,
-whose circuit and layout the CI run signed off, moved every figure by less
-than 3 % except the fundamental rejection (-8.4 %) and the amplitude
-(-6.6 %) at slow and 85 C, both read at the two unlocked points of that
-corner, where the output beats. At typical the amplitude moved by -2.9 %,
-the rejection by -2.6 % and the power by -1.3 %. Part of each move is not
-wiring: Magic puts about 7.5/w ohm on each rppd head, where the kit's model,
-flagged as extracted, takes off 4.5/w, so every rppd reads about 6/w ohm
-higher on RC than on capacitance.
+on both extractions of the same layout. Its run on commit 8aaa62d, whose
+circuit and layout are those of the CI run of Section 4, moved every figure
+by less than 3 % except the output amplitude, by -3.25 % at typical (373.3
+to 361.2 mV) and -3.24 % at slow and 85 C (261.7 to 253.2 mV, still over
+250 mV). Part of each move is not wiring: Magic puts about 7.5/w ohm on
+each rppd head, where the kit's model, flagged as extracted, takes off
+4.5/w, so every rppd reads about 6/w ohm higher on RC than on capacitance.
 
 Every row of Section 4 whose bench holds one of these blocks simulates its
 capacitance-only extraction. The coils and the transformer stay lumped
@@ -972,13 +970,17 @@ it is only a note.
      - The free-running output spreads about 2.3 : 1 from slow at -40 C to
        fast at 85 C, code by code, against about 1.3 : 1.
      - output_spread
-   * - Lock width at -3 dBm, crossings, RC comparison
-     - make lockpower, make crossings and make rccheck were not run on this
-       circuit, so the lock width at -3 dBm of at least 7.2 % at every
-       corner, its growth to 0 dBm, the band-edge mismatch at slow and fast,
-       the crossings and the RC comparison are not shown. Their tables are
-       from earlier circuits.
-     - lock_power, crossings, rc_check
+   * - RC against capacitance
+     - make rccheck moves the output amplitude by -3.25 % at typical and
+       -3.24 % at slow and 85 C, against 3 %. Every other figure moves by
+       less than 3 %.
+     - rc_check
+   * - Lock width at -3 dBm, crossings
+     - make lockpower and make crossings were not run on this circuit, so
+       the lock width at -3 dBm of at least 7.2 % at every corner, its
+       growth to 0 dBm, the band-edge mismatch at slow and fast and the
+       crossings are not shown. Their tables are from earlier circuits.
+     - lock_power, crossings
    * - Model of the buffer
      - The model's output is the tank voltage. The buffer's gain and its
        output harmonics are not modelled.

@@ -151,18 +151,33 @@ caught: one unit strapped to the other side's collector (LVS), a unit
 swapped in the interleave and a base resistor moved 1.5 um off its mirror
 place (both by the centroid test).
 
-`make rccheck`, `make crossings` and `make lockpower` (outside CI) were not
-run on this circuit. Their tables (doc/rc_check.csv, doc/crossings.csv,
-doc/lock_power.csv) are from the circuits named in sections 5 and 6 and in
-the datasheet, section 10, and each stands on the pending list.
+`make rccheck` (outside CI) runs lock24 at typical, band at slow and 85 C
+and each block's own bench at slow on both extractions of the same layout
+and writes doc/rc_check.csv. Its run on commit 8aaa62d, whose circuit and
+layout are those of the CI run above, moved every figure by less than 3 %
+except two, which stand on the pending list as rc_check.
+
+| Bench | Figure | Capacitance only | RC | Move |
+|---|---|---|---|---|
+| lock24, tt | amplitude | 373.3 mV | 361.2 mV | -3.25 % |
+| band, slow, 85 C | amplitude | 261.7 mV | 253.2 mV | -3.24 % |
+
+Part of each move is not wiring: Magic puts about 7.5/w ohm (w in um) on
+each rppd head, where the kit's model, flagged as extracted, takes off
+4.5/w, so every rppd reads about 6/w ohm higher on RC than on capacitance,
+and the buffer's 40 ohm emitter resistors feel it. `make crossings` and
+`make lockpower` (outside CI) were not run on this circuit. Their tables
+(doc/crossings.csv, doc/lock_power.csv) are from the circuits named in
+sections 5 and 6, and each stands on the pending list.
 
 The project's own list of open items, `signoff/pending`, which CI prints,
 holds ten rows: assembled_core (the bias, the trim and the wiring between
 blocks are not drawn), saturation, band_edges_low_power and
 transformer_peak with their figures above, the goal model_agreement (not
 measured), push_push_current (the push-push pair is still set by its drive),
-output_spread (about 2.3 : 1 against about 1.3 : 1), and lock_power,
-crossings and rc_check, which were not run on this circuit. The datasheet,
+output_spread (about 2.3 : 1 against about 1.3 : 1), rc_check (two
+amplitudes move by 3.2 % on RC extraction), and lock_power and crossings,
+which were not run on this circuit. The datasheet,
 section 12, describes each.
 
 ## 4. Layout
