@@ -80,7 +80,7 @@ The ports of the IP are listed in the table below.
        pair alone
    * - TRIM1, TRIM0
      - input, CMOS
-     - band trim code, 00 the highest frequency, each step about -2 %
+     - band trim code, 00 the highest frequency, each step about -3 %
 
 3. Operating conditions
 -----------------------
@@ -573,19 +573,23 @@ frequency count of the free-running output with the reference off.
 -------------------------
 
 With the reference off and the supply ramped from 0 to 1.14 V in 10 ns,
-the oscillator starts from the noise of its tank and swings 144 mV per side
-at the output after 40 ns at slow and 85 C, and 198 mV at slow and -40 C
-(row startup). The bias reference reads 36.7 uA at -40 C and 50.5 uA at
+the oscillator starts from the noise of its tank and swings 236 mV per side
+at the output after 40 ns at slow and 85 C, and 331 mV at slow and -40 C
+(row startup). The bias reference reads 36.7 uA at -40 C and 53.5 uA at
 85 C in the same runs, so the start-up circuit has left its zero-current
-state. After a 10 ms ramp the reference reaches 35.1 uA at worst (row
-bias_slow_ramp, slow and -40 C), and its loop keeps 91.4 degrees of phase
-margin at every corner and temperature.
+state, and it also pulls the flat line down while the reference is low, so
+that the oscillator's servo is biased within the 30 ns. After a 10 ms ramp
+the reference reaches 35.1 uA at worst (row bias_slow_ramp, slow and
+-40 C) and the flat generator's Vbe/R current 26.1 uA (row bias_flat_ramp,
+slow and 85 C). The reference loop keeps 91.7 degrees of phase margin, the
+flat loop 85.1 and the oscillator's servo 68.1 degrees at worst, at every
+corner and temperature.
 
 Lock time is the time from the moment the reference is applied to the end
 of the first input period after which the 3f phase stays within 5 degrees
 of its final mean. The reference is applied 2 ns after the oscillator has
 started from its operating point. Over ten mismatch samples at the typical
-corner, locked at 24.0 GHz, the lock time lies between 0.50 and 1.38 ns
+corner, locked at 24.0 GHz, the lock time lies between 0.63 and 1.88 ns
 (row mismatch_lock_time). The output spectrum and the locked
 transient below come from the lock24 run of the same CI run: the
 third harmonic carries all but a negligible part of the output power, and
@@ -603,8 +607,8 @@ the 3f phase settles within a few input periods.
 Ten mismatch samples with fixed seeds are run at the typical corner, locked
 at 24.0 GHz with code 01 (bench locktime). Matched units are separate
 instances, so each draws its own mismatch. Every sample locked. The lock
-time lies between 0.50 and 1.38 ns against the limit of 10 ns, and the
-second harmonic lies 42.7 to 45.5 dB under the third on each side, against
+time lies between 0.63 and 1.88 ns against the limit of 10 ns, and the
+second harmonic lies 40.6 to 42.8 dB under the third on each side, against
 the stretch row's 30 dB (CI run of Section 4). The 16 GHz tone on each output is common mode, and
 the buffer's centre-tapped coils short it.
 
