@@ -68,7 +68,9 @@ def main():
         done = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--out", str(out), *extra],
                               capture_output=True, text=True)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        if done.returncode != 0:
+        # signoff sim exits 1 on a missed row too, so only a run that left no
+        # table of values counts as failed
+        if done.returncode != 0 and not (out / "spec" / "values.csv").is_file():
             sys.exit(f"{bench}: signoff sim failed\n{done.stdout}{done.stderr}")
         seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         runs = decks(out)

@@ -331,53 +331,54 @@ stands on the pending list, `signoff/pending`, which the check prints first.
 ## 8. Runs and CPU time
 
 Runs are counted, never timed, so the CI budget follows from this table. The
-run counts are those of the CI run of section 3, read from the decks that it
-left. The CPU time of a run was measured once, by `make cputable`
-(doc/cpu_table.py, which writes doc/cpu_table.csv) on 2026-12-21, on the
-sources of commit 3cd2f86, whose circuit and layout the CI run signed off,
-with extracted blocks, at the corner the file names for each bench, with
-nothing else running on the machine. A run of a command bench is one of its
-ngspice decks; most of the model bench's runs are of the model itself, which
-take well under a second each. The band bench tries a second code where a
-point does not lock, which added 7 runs at slow and 85 C.
+run counts are those of the CI run of section 3 (commit 2d41ef9), read from
+the decks that it left. The CPU time of a run was measured once, by `make
+cputable` (doc/cpu_table.py, which writes doc/cpu_table.csv) on 2026-12-21,
+on the sources of commit 291a7ea, whose circuit and layout are those of the
+CI run, with extracted blocks, at the corner the file names for each bench.
+A run of a command bench is one of its ngspice decks; most of the model
+bench's runs are of the model itself. The band bench tries a second code
+where a point does not lock, which added 11 runs at 85 C at typical and
+fast.
 
 | Bench | Where in CI | ngspice runs in CI | CPU a run (s) | Estimated CPU in CI (min) |
 |---|---|---|---|---|
-| lock24 | tt | 1 | 20.7 | 0.3 |
-| band | every corner, -40 and 85 C | 73 | 16.3 | 19.8 |
-| lockrange | tt | 33 | 17.4 | 9.6 |
-| startup | slow at -40 and 85 C | 2 | 55.6 | 1.9 |
-| locktime | tt, 10 samples | 10 | 30.6 | 5.1 |
-| stress | every corner at 1.26 V, -40 and 85 C | 66 | 12.3 | 13.5 |
-| xfmr_ac | every corner | 3 | 3.5 | 0.2 |
-| pairs_driven | every corner | 3 | 24.2 | 1.2 |
-| trim_q | every corner | 3 | 1.5 | 0.1 |
-| bias_dc | slow at -40 and 85 C | 2 | 1.9 | 0.1 |
-| bias_ramp | every corner at -40 and 85 C | 6 | 2.5 | 0.3 |
-| bias_loop | every corner at -40 and 85 C | 6 | 0.9 | 0.1 |
-| bias_step | every corner | 3 | 2.1 | 0.1 |
-| model | tt | 92 | 1.4 | 2.1 |
-| fault bias_startup_gate (bias_ramp) | every corner at -40 and 85 C | 6 | 2.5 | 0.3 |
-| fault reversed_winding (xfmr_ac) | every corner | 3 | 3.5 | 0.2 |
-| core_pushpush (riolt_core, RC) | the drawn core's three corners | 3 | 13.4 | 0.7 |
-| core_inject (riolt_core, RC) | the drawn core's three corners | 3 | 9.8 | 0.5 |
-| core_osc (riolt_core, RC) | the drawn core's three corners | 3 | 20.6 | 1.0 |
-| buffer_drive (riolt_core, RC) | the drawn core's three corners | 3 | 14.0 | 0.7 |
-| all benches | | 284 | | 57.7 |
+| lock24 | tt | 1 | 38.1 | 0.6 |
+| band | every corner, -40 and 85 C | 78 | 35.6 | 46.3 |
+| lockrange | tt | 33 | 31.0 | 17.1 |
+| startup | slow at -40 and 85 C | 2 | 97.9 | 3.3 |
+| locktime | tt, 10 samples | 10 | 51.3 | 8.6 |
+| stress | every corner at 1.26 V, -40 and 85 C | 48 | 24.0 | 19.2 |
+| xfmr_ac | every corner | 3 | 4.2 | 0.2 |
+| pairs_driven | every corner | 3 | 84.4 | 4.2 |
+| trim_q | every corner | 3 | 1.4 | 0.1 |
+| bias_dc | slow at -40 and 85 C | 2 | 2.0 | 0.1 |
+| bias_ramp | every corner at -40 and 85 C | 6 | 4.2 | 0.4 |
+| bias_loop | every corner at -40 and 85 C | 6 | 1.4 | 0.1 |
+| bias_step | every corner | 3 | 2.8 | 0.1 |
+| servo_loop | every corner at -40 and 85 C | 6 | 1.9 | 0.2 |
+| servo_ramp | every corner at -40 and 85 C | 6 | 6.2 | 0.6 |
+| model | tt | 59 | 4.1 | 4.0 |
+| fault bias_startup_gate (bias_ramp) | every corner at -40 and 85 C | 6 | 4.2 | 0.4 |
+| fault reversed_winding (xfmr_ac) | every corner | 3 | 4.2 | 0.2 |
+| core_pushpush (riolt_core, RC) | the drawn core's three corners | 3 | 20.8 | 1.0 |
+| core_inject (riolt_core, RC) | the drawn core's three corners | 3 | 16.5 | 0.8 |
+| core_osc (riolt_core, RC) | the drawn core's three corners, -40 and 85 C | 6 | 32.2 | 3.2 |
+| buffer_drive (riolt_core, RC) | the drawn core's three corners, -40 and 85 C | 6 | 18.3 | 1.8 |
+| all benches | | 296 | | 112.6 |
 
-The CI run of commit b56cb8d (`.ci/run` on a clean clone with an empty HOME,
-2026-12-21) took 9.4 minutes on 8 cores and 69.0 CPU minutes (68.5 user, 0.5 system), pip,
-layout, model, DRC, LVS, extraction, faults and unit tests included, under the
-150 CPU minutes of the budget. The CI run of commit 5e2cc39, which changed
-only how the layout script is written and its temp folder (the GDS is the
-same), took 9.9 minutes and 73.3 CPU minutes and printed the same figure for
-every row. The per-run CPU is less than half of what the
-first drawn blocks took (band 16.3 s against 39.5 s a run), because the
-ground plane leaves far fewer coupling capacitors between signal nets in the
-extracted netlists. The per-run figures of the table include the extraction
-of the drawn blocks that each `signoff sim` makes, so the estimate of a bench
-with few runs is high. The design benches osc_free, tank_noise, the
-crossings, `make lockpower` and `make rccheck` are not run by CI.
+The CI run of commit 2d41ef9 (`.ci/run` on a clean clone with an empty HOME,
+2026-12-21) took 17.0 minutes on 8 cores and 122.4 CPU minutes (121.7 user,
+0.7 system), pip, layout, model, DRC, LVS, extraction, faults and unit tests
+included, under the 150 CPU minutes of the budget and near the 130 that it
+is held to, because two runs of one commit differ by about 12 %. A run costs
+about twice what it did on the previous circuit (band 35.6 s against
+16.3 s), because the flat current loop and the oscillator's servo add MOS
+devices that slow ngspice's steps. The per-run figures include the
+extraction of the drawn blocks that each `signoff sim` makes, so the
+estimate of a bench with few runs is high. The design benches osc_free,
+tank_noise, the crossings, `make lockpower` and `make rccheck` are not run
+by CI.
 
 ## 9. Repository
 
