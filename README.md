@@ -334,7 +334,7 @@ Runs are counted, never timed, so the CI budget follows from this table. The
 run counts are those of the CI run of section 3 (commit 2d41ef9), read from
 the decks that it left. The CPU time of a run was measured once, by `make
 cputable` (doc/cpu_table.py, which writes doc/cpu_table.csv) on 2026-12-21,
-on the sources of commit 291a7ea, whose circuit and layout are those of the
+on the sources of commit 8aaa62d, whose circuit and layout are those of the
 CI run, with extracted blocks, at the corner the file names for each bench.
 A run of a command bench is one of its ngspice decks; most of the model
 bench's runs are of the model itself. The band bench tries a second code
