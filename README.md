@@ -258,9 +258,11 @@ input power below was also made on the previous circuit.
 
 `make lockpower` (outside CI) sweeps the model's lock range from -10 to
 +6 dBm at the three corners in both EN states, runs the transistors' lock
-range at -6, 0 and +3 dBm at typical and at 0 dBm at slow and fast, and
-writes `doc/lock_power.csv`, `doc/lock_power_check.csv` and the model cards
-`model/riolt_ilft_{tt,slow,fast}.model`. Its model runs were made on the
+range at -3, 0 and +3 dBm at every corner, and writes `doc/lock_power.csv`,
+`doc/lock_power_check.csv` and the model cards
+`model/riolt_ilft_{tt,slow,fast}.model`. Its committed tables come from an
+earlier version of the target, which ran the transistors at -6, 0 and
++3 dBm at typical and at 0 dBm at slow and fast. Its model runs were made on the
 sources of commit f114a37, and its transistor runs on the same circuit, whose
 design, layout and benches are unchanged since commit 60eb6e5. At typical the model gives 7.19 % at 0 dBm and 20.5 % at
 +3 dBm, against 7.42 % and 24.5 % on the transistors. At -6 dBm the
