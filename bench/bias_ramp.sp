@@ -8,12 +8,13 @@
 * Supply, enable and block
 * ------------------------------------------------------------------------------
 * Every node starts at zero, so the reference begins in its zero-current state.
-* The dc values serve only the operating point of the settled state.
-vdd     vdd  0  dc {vdd}  pwl(0 0 10m {vdd} 12m {vdd})
-ven     en   0  dc {vdd}  pwl(0 0 10m {vdd} 12m {vdd})
+vdd     vdd  0  pwl(0 0 10m {vdd} 12m {vdd})
+ven     en   0  pwl(0 0 10m {vdd} 12m {vdd})
 
-* The pairs are absent, so their loops' sense inputs sit at their idle levels.
+* The oscillator is absent, so the servo's sense input EO is grounded and
+* VBOSC sits at its upper limit, which no block here uses.
 xbias  vdd  0  en  vbpp  vbinj  vbosc  vbbuf  0  riolt_bias
+
 * ------------------------------------------------------------------------------
 * Run and figures
 * ------------------------------------------------------------------------------

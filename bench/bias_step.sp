@@ -13,8 +13,10 @@
 vdd     vdd  0  pwl(0 0 10n {vdd} 1u {vdd} 1.0001u {vstep} 3u {vstep})
 ven     en   0  pwl(0 0 10n {vdd})
 
-* The pairs are absent, so their loops' sense inputs sit at their idle levels.
+* The oscillator is absent, so the servo's sense input EO is grounded and
+* VBOSC sits at its upper limit, which no block here uses.
 xbias  vdd  0  en  vbpp  vbinj  vbosc  vbbuf  0  riolt_bias
+
 * ------------------------------------------------------------------------------
 * Run and figures
 * ------------------------------------------------------------------------------

@@ -16,8 +16,10 @@ Riolt buffer driven from a tank-like source
 * ------------------------------------------------------------------------------
 VDDB   vddb   0      {vdd}
 VDDR   vddr   0      {vdd}
-* The pairs are absent, so their loops' sense inputs sit at their idle levels.
+* The oscillator is absent, so the servo's sense input EO is grounded and
+* VBOSC sits at its upper limit, which no block here uses.
 xbias  vddr  0  vddr  vbpp  vbinj  vbosc  vbbuf  0  riolt_bias
+
 * ------------------------------------------------------------------------------
 * Tank-like drive
 * ------------------------------------------------------------------------------

@@ -15,8 +15,10 @@
 * ------------------------------------------------------------------------------
 vdd     vdd    0      {vdd}
 ven     en     0      0
-* The push-push block is absent, so its loop's sense input sits at the supply.
+* The oscillator is absent, so the servo's sense input EO is grounded and
+* VBOSC sits at its upper limit, which no block here uses.
 xbias  vdd  0  en  vbpp  vbinj  vbosc  vbbuf  0  riolt_bias
+
 * ------------------------------------------------------------------------------
 * 0 dBm input, 50 ohm per side, 100 ps ramp
 * ------------------------------------------------------------------------------

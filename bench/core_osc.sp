@@ -14,7 +14,6 @@ vdd     vdd    0      {vdd}
 ven     en     0      {vdd}
 vtr1    trim1  0      0
 vtr0    trim0  0      {vdd}
-* The pairs are absent, so their loops' sense inputs sit at their idle levels.
 xbias  vdd  0  en  vbpp  vbinj  vbosc  vbbuf  eo  riolt_bias
 xosc    tp     tn     tf     vbosc  eo     vdd    0      riolt_osc
 xtrim   tp     tn     trim1  trim0  vdd    0      riolt_trim

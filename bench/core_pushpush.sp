@@ -15,8 +15,10 @@
 * ------------------------------------------------------------------------------
 vdd     vdd    0      {vdd}
 ven     en     0      {vdd}
-* The injection block is absent, so its loop's sense input sits at ground.
+* The oscillator is absent, so the servo's sense input EO is grounded and
+* VBOSC sits at its upper limit, which no block here uses.
 xbias  vdd  0  en  vbpp  vbinj  vbosc  vbbuf  0  riolt_bias
+
 * ------------------------------------------------------------------------------
 * 0 dBm input
 * ------------------------------------------------------------------------------

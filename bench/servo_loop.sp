@@ -15,6 +15,7 @@
 vdd     vdd    0      {vdd}
 ven     en     0      {vdd}
 xbias  vdd  0  en  vbpp  vbinj  vbosco  vbbuf  eo  riolt_bias
+
 * ------------------------------------------------------------------------------
 * Loop break
 * ------------------------------------------------------------------------------
@@ -42,9 +43,8 @@ cshn    tn     0      1n
 * ------------------------------------------------------------------------------
 * Run and figures
 * ------------------------------------------------------------------------------
-* Four AC runs, a voltage and a current injection at each break. The margin
-* is read at the first fall through 0 dB, or where the phase comes closest to
-* -180 degrees if the gain never falls below 0 dB.
+* Two AC runs, a voltage and a current injection at the break. The margin is
+* read where the gain first falls through 0 dB.
 .control
 save v(vbosc) v(vbosco) i(vbros) @n.xbias.xcore.xrdelta.nr1[ibody]
 op

@@ -16,6 +16,7 @@
 vdd     vdd    0      pwl(0 0 10m {vdd} 12m {vdd})
 ven     en     0      pwl(0 0 10m {vdd} 12m {vdd})
 xbias  vdd  0  en  vbpp  vbinj  vbosc  vbbuf  eo  riolt_bias
+
 * ------------------------------------------------------------------------------
 * Input at rest, pairs and transformer
 * ------------------------------------------------------------------------------
@@ -35,12 +36,12 @@ xtank   tp     tn     tf                          riolt_tank_coil
 * oscillator's current from the flat current. The step is capped at 2 us, as
 * in the reference's own ramp bench.
 .control
-save v(vdd) v(eo) v(xbias.xservo.refo) @n.xbias.xcore.xrdelta.nr1[ibody]
+save v(vdd) v(eo) v(xbias.xstage.refo) @n.xbias.xcore.xrdelta.nr1[ibody]
 tran 2u 12m 0 2u uic
 let iref = abs(@n.xbias.xcore.xrdelta.nr1[ibody])
 meas tran iref_end  avg iref                       from=11.5m to=12m
 meas tran droposc   avg v(eo)                      from=11.5m to=12m
-meas tran refosc    avg v(xbias.xservo.refo)       from=11.5m to=12m
+meas tran refosc    avg v(xbias.xstage.refo)       from=11.5m to=12m
 let iref_ua = iref_end * 1e6
 if iref_ua < 10
   echo "error: reference at its zero-current state, no figures"

@@ -123,7 +123,9 @@ xkflat  FLAT   KICK   VSS  VSS  sg13_lv_nmos  w=0.5u   l=0.5u   ng=1
 +       as=0.17p   ad=0.17p   ps=1.68u  pd=1.68u
 
 * ---- buffer replica ----------------------------------------------------------
-* buffer, 2 units a side sharing 20 ohm, class AB at rest
+* buffer, 2 units a side sharing 20 ohm, class AB at rest. Half the current
+* comes from the PTAT line, which lowers it at -40 C, where the buffer's
+* forward bias is highest, and raises it at 85 C, where its output is lowest.
 xmbuf   VBBUF  FLAT  VDD   VDD  riolt_bias_leg  i=400
 xmbufp  VBBUF  GATE  VDD   VDD  riolt_bias_leg  i=400
 xqbuf   VBBUF  VBBUF EBUF  VSS  npn13G2
@@ -162,13 +164,13 @@ xm  D  G  S  B  sg13_lv_pmos  w={w}  l={l}  ng={ng}
 * The pairs take their base bias from replicas. The oscillator's average
 * current is held by a servo, because its class C pair rectifies its own swing
 * and would otherwise run up to saturation at the fast corner. The servo
-* compares the drop over the oscillator's 150 ohm emitter resistor with a flat
+* compares the drop over the oscillator's 75 ohm emitter resistor with a flat
 * current in an rppd replica and steers the base bias until the two agree.
 * Its comparator is a pair of crossed common-gate devices whose sources sit on
 * the sense and replica nodes. Each output device's current grows
 * exponentially with its own sign of error, so the base bias slews fast both
 * ways while the quiescent current stays small.
-.subckt riolt_bias_servo VDD VSS EN GATE FLAT EO VBPP VBINJ VBOSC
+.subckt riolt_bias_stage VDD VSS EN GATE FLAT EO VBPP VBINJ VBOSC
 
 * ---- enable ------------------------------------------------------------------
 xinvp   ENB    EN    VDD   VDD  riolt_bias_pmos  w=1u    l=0.13u
@@ -231,12 +233,12 @@ xwinj   VBINJ  VSS   cparasitic  c=20f
 xwosc   VBOSC  VSS   cparasitic  c=20f
 xweo    EO     VSS   cparasitic  c=20f
 
-.ends riolt_bias_servo
+.ends riolt_bias_stage
 
 * ------------------------------------------------------------------------------
 * Block
 * ------------------------------------------------------------------------------
 .subckt riolt_bias VDD VSS EN VBPP VBINJ VBOSC VBBUF EO
 xcore   VDD  VSS  VBBUF  GATE  GATE  FLAT  FY  FY           riolt_bias_core
-xservo  VDD  VSS  EN  GATE  FLAT  EO  VBPP  VBINJ  VBOSC  riolt_bias_servo
+xstage  VDD  VSS  EN  GATE  FLAT  EO  VBPP  VBINJ  VBOSC  riolt_bias_stage
 .ends riolt_bias
