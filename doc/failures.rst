@@ -615,3 +615,13 @@ drawn blocks, unless a note says schematic.
    41 to 54 fF and C_A from 44 to 50 fF, the most its drawing allows (10.5).
    The driven phase at B, which judges the network in operation, holds at
    every corner (-5.0 to -3.0 degrees). Both stand on the pending list.
+
+10.12 Start-up fault read as a crash
+   With the flat loop's figure taken against an operating point of the
+   settled state, the planted fault bias_startup_gate made that operating
+   point fail to converge at -40 C, so the ramp bench gave no figure there,
+   and the sign-off tool counted the fault as not caught (no item went from
+   pass to fail). The ramp bench now reads the flat generator's Vbe/R
+   current at the end of the 10 ms ramp, held to at least 20 uA like the
+   reference's own row, with no operating point. The fault then reads
+   4 pA of reference current, and the CI run caught it.
