@@ -171,13 +171,13 @@ and the buffer's 40 ohm emitter resistors feel it. `make crossings` and
 sections 5 and 6, and each stands on the pending list.
 
 The project's own list of open items, `signoff/pending`, which CI prints,
-holds ten rows: assembled_core (the bias, the trim and the wiring between
+holds eleven rows: assembled_core (the bias, the trim and the wiring between
 blocks are not drawn), saturation, band_edges_low_power and
 transformer_peak with their figures above, the goal model_agreement (not
 measured), push_push_current (the push-push pair is still set by its drive),
 output_spread (about 2.3 : 1 against about 1.3 : 1), rc_check (two
-amplitudes move by 3.2 % on RC extraction), and lock_power and crossings,
-which were not run on this circuit. The datasheet,
+amplitudes move by 3.2 % on RC extraction), lock_power and crossings,
+which were not run on this circuit, and cpu_budget (section 8). The datasheet,
 section 12, describes each.
 
 ## 4. Layout
@@ -373,7 +373,11 @@ The CI run of commit 2d41ef9 (`.ci/run` on a clean clone with an empty HOME,
 2026-12-21) took 17.0 minutes on 8 cores and 122.4 CPU minutes (121.7 user,
 0.7 system), pip, layout, model, DRC, LVS, extraction, faults and unit tests
 included, under the 150 CPU minutes of the budget and near the 130 that it
-is held to, because two runs of one commit differ by about 12 %. A run costs
+is held to, because two runs of one commit differ by about 12 %. The CI
+run of commit 9b8d8ec, whose circuit is the same and which printed the same
+figures, took 22.9 minutes and 165.3 CPU minutes, over the budget. The
+cause of that spread is not found, so the budget stands on the pending list
+as cpu_budget. A run costs
 about twice what it did on the previous circuit (band 35.6 s against
 16.3 s), because the flat current loop and the oscillator's servo add MOS
 devices that slow ngspice's steps. The per-run figures include the
