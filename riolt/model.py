@@ -15,6 +15,12 @@ from .benches import figure, note
 TANK_HZ       = (20e9, 28e9, 161)
 TANK_FIT_HZ   = (22e9, 26e9)
 XFMR_HZ       = (4e9, 36e9, 641)
+XFMR_FIT_HZ   = (12e9, 21e9)
+XFMR_CENTRES  = (10e9, 22e9)
+XFMR_QS       = (0.2, 30)
+XFMR_GRID     = 41
+XFMR_ZOOMS    = 4
+XFMR_FIT_ERROR = 0.1
 DF_HZ         = 24e9
 DF_SIDE_MV    = [10, 15, 22, 33, 50, 70, 100, 140, 180, 220, 260, 300]
 DF_STOP       = 2e-9
@@ -255,23 +261,38 @@ def fit_oscillator(amplitudes, admittances):
             (float(c0), float(c2)), float(rms))
 
 
+def band_pass_error(frequency, transfer, centre, q):
+    """Relative rms error of the closest complex multiple of a band-pass."""
+    shape = band_pass(centre, q, frequency)[0]
+    scale = np.vdot(shape, transfer) / np.vdot(shape, shape)
+    return np.linalg.norm(transfer - scale * shape) / np.linalg.norm(transfer)
+
+
 def fit_transformer(path):
-    """Peak and Q of the 16 GHz mode from |Z_BA|, by its -3 dB width."""
+    """Centre and Q of the 16 GHz mode: the band-pass whose complex
+    multiple comes closest to Z_BA over the 2f band of the model's inputs,
+    found on a grid and then on finer grids around the best point."""
     waves = raw.read(path, [TRANSFER], keep_complex=True)
-    frequency, magnitude = waves.axis, np.abs(waves[TRANSFER])
-    peak = int(np.argmax(magnitude))
-    if peak in (0, len(magnitude) - 1):
-        raise tones.MeasureError("the transfer A to B peaks at the edge of its sweep")
-    half = magnitude[peak] / np.sqrt(2)
-    below = np.nonzero(magnitude[:peak] < half)[0]
-    above = np.nonzero(magnitude[peak:] < half)[0]
-    if below.size == 0 or above.size == 0:
-        raise tones.MeasureError("the 16 GHz mode has no -3 dB width inside the sweep")
-    low = np.interp(half, magnitude[below[-1]:peak + 1], frequency[below[-1]:peak + 1])
-    high_index = peak + above[0]
-    high = np.interp(half, magnitude[high_index:peak - 1:-1], frequency[high_index:peak - 1:-1])
-    centre = float(np.sqrt(low * high))
-    return centre, centre / float(high - low)
+    inside = (waves.axis >= XFMR_FIT_HZ[0]) & (waves.axis <= XFMR_FIT_HZ[1])
+    frequency, transfer = waves.axis[inside], waves[TRANSFER][inside]
+
+    low, high = XFMR_CENTRES
+    q_low, q_high = XFMR_QS
+    for depth in range(XFMR_ZOOMS):
+        centres, qs = np.linspace(low, high, XFMR_GRID), np.geomspace(q_low, q_high, XFMR_GRID)
+        errors = np.array([[band_pass_error(frequency, transfer, centre, q) for q in qs] for centre in centres])
+        row, column = np.unravel_index(np.argmin(errors), errors.shape)
+        if depth == 0 and (row in (0, XFMR_GRID - 1) or column in (0, XFMR_GRID - 1)):
+            raise tones.MeasureError("the fitted 16 GHz mode lies at the edge of its search")
+        low, high = centres[max(row - 1, 0)], centres[min(row + 1, XFMR_GRID - 1)]
+        q_low, q_high = qs[max(column - 1, 0)], qs[min(column + 1, XFMR_GRID - 1)]
+    error, centre, q = errors[row, column], centres[row], qs[column]
+
+    figure("xfmr_fit_rms_pct", error * 100)
+    if error > XFMR_FIT_ERROR:
+        raise tones.MeasureError(f"no band-pass fits the transfer A to B within {XFMR_FIT_ERROR:.0%} "
+                                 f"({error:.1%} at best)")
+    return float(centre), float(q)
 
 
 def band_pass(f_mix, q_mix, frequency):

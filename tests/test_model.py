@@ -349,6 +349,22 @@ def test_fit_transformer_of_a_known_resonance(tmp_path):
     assert quality == pytest.approx(resistance / (2 * np.pi * expected * inductance), rel=0.01)
 
 
+def test_fit_transformer_of_a_broad_resonance(tmp_path):
+    resistance, inductance, capacitance = 120.0, 1e-9, 96.5e-15
+    simulate(tmp_path, "model_xfmr", [params({"r_b": resistance, "l_b": inductance, "c_b": capacitance})])
+    centre, quality = model.fit_transformer(tmp_path / "model_xfmr.raw")
+    expected = 1 / (2 * np.pi * np.sqrt(inductance * capacitance))
+    assert centre == pytest.approx(expected, rel=1e-3)
+    assert quality == pytest.approx(resistance / (2 * np.pi * expected * inductance), rel=0.01)
+
+
+def test_fit_transformer_without_a_mode_fails(tmp_path):
+    # a coil far too large leaves a plain RC roll-off with no mode in the band
+    simulate(tmp_path, "model_xfmr", [params({"r_b": 100.0, "l_b": 1e-6, "c_b": 96.5e-15})])
+    with pytest.raises(tones.MeasureError):
+        model.fit_transformer(tmp_path / "model_xfmr.raw")
+
+
 # ------------------------------------------------------------------------------
 # Pair driven and free-running
 # ------------------------------------------------------------------------------
