@@ -177,21 +177,22 @@ xinvp   ENB    EN    VDD   VDD  riolt_bias_pmos  w=1u    l=0.13u
 xinvn   ENB    EN    VSS   VSS  riolt_bias_nmos  w=0.5u  l=0.13u
 
 * ---- push-push replica -------------------------------------------------------
-* class C, 2 units a side sharing 30 ohm
-xmpp    PPLEG  GATE  VDD   VDD  riolt_bias_leg   i=4
-xswpp   VBPP   ENB   PPLEG VDD  riolt_bias_pmos  w=1u    l=0.13u
+* One unit at a quarter of the pair's rest current over its own 20 ohm and four
+* times the pair's 150 ohm emitter resistor
+xmpp    PPLEG  GATE  VDD   VDD  riolt_bias_leg   i=150
+xswpp   VBPP   ENB   PPLEG VDD  riolt_bias_pmos  w=4u    l=0.13u
 xqpp    VBPP   VBPP  EPP   VSS  npn13G2
-xrepp   EPP    VSS   VSS        riolt_bias_res   r=60   w=3.33u
+xrepp   EPP    VSS   VSS        riolt_bias_res   r=620  w=2u
 xoffpp  VBPP   ENB   VSS   VSS  riolt_bias_nmos  w=1u    l=0.13u
 
 * ---- injection replica -------------------------------------------------------
-* One unit at a quarter of the pair's rest current over four times its 150 ohm
+* One unit at a quarter of the pair's rest current over four times its 100 ohm
 * emitter resistor. Both pair replicas hang on the PTAT gate line, because a
 * driven class C pair's current falls as VT rises, and the PTAT rest current
 * holds the injection at 85 C.
-xminj   VBINJ  GATE  VDD   VDD  riolt_bias_leg   i=115
+xminj   VBINJ  GATE  VDD   VDD  riolt_bias_leg   i=80
 xqinj   VBINJ  VBINJ EINJ  VSS  npn13G2
-xreinj  EINJ   VSS   VSS        riolt_bias_res   r=600  w=2u
+xreinj  EINJ   VSS   VSS        riolt_bias_res   r=400  w=2u
 
 * ---- oscillator reference ----------------------------------------------------
 * The oscillator's emitter node EO carries a 2f ripple of up to 0.1 V, which

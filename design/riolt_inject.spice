@@ -41,11 +41,11 @@ xrdb    DB    VSS   VSS       rppd     w=2u     l=2.045u
 * ------------------------------------------------------------------------------
 * Emitter resistor
 * ------------------------------------------------------------------------------
-* At the cold end of L_S and bypassed at 16 GHz, it sets the
-* driven average current from the replica's rest current: the drive lifts
-* node B by VT ln I0(drive / VT), which 135 mV across 150 ohm takes up, so the
-* current moves by 1.27 times over 3 dB of drive rather than by several.
-xrsense FS    VSS   VSS       rppd     w=4u     l=2.04u  $ 150 ohm, 0.84 mA at 0 dBm, tt
+* At the cold end of L_S and bypassed at 16 GHz, it sets the driven average
+* current from the replica's rest current. The rest current loads node B
+* through 1/gm and flattens the 16 GHz mode, so it is kept at 80 uA a unit
+* and the resistor at 100 ohm, which still gives 0.9 mA driven at 0 dBm.
+xrsense FS    VSS   VSS       rppd     w=4u     l=1.27u  $ 100 ohm, 0.90 mA at 0 dBm, tt
 xcsense FS    VSS   cap_cmim  w=36.5u  l=36.5u    $ 2 pF, FS grounded at 16 GHz
 
 .ends riolt_inject

@@ -1,5 +1,5 @@
 * ==============================================================================
-* riolt_pushpush.spice -- class-C push-push pair, 16 GHz source
+* riolt_pushpush.spice -- push-push pair, 16 GHz source
 * ==============================================================================
 .subckt riolt_pushpush INP INN A FA VBPP VDD VSS
 
@@ -19,15 +19,21 @@ xq1b    A     B1    E1B   VSS  npn13G2
 xq2a    A     B2    E2A   VSS  npn13G2
 xq2b    A     B2    E2B   VSS  npn13G2
 
-* The emitter resistors hold the driven current over temperature. 10 ohm
-* rather than 30 ohm makes up the second harmonic that the damping branches
-* on A and B take. The VBPP replica keeps its 60 ohm, 0.2 mV apart at rest.
 * Each unit has its own 20 ohm, two in parallel for the 10 ohm of a side, so
 * that each resistor sits under its unit and no emitter strap crosses the row.
-xre1a   E1A   VSS   VSS       rppd     w=10u    l=0.5u   $ 20 ohm per unit
-xre1b   E1B   VSS   VSS       rppd     w=10u    l=0.5u
-xre2a   E2A   VSS   VSS       rppd     w=10u    l=0.5u
-xre2b   E2B   VSS   VSS       rppd     w=10u    l=0.5u
+xre1a   E1A   EP    VSS       rppd     w=10u    l=0.5u   $ 20 ohm per unit
+xre1b   E1B   EP    VSS       rppd     w=10u    l=0.5u
+xre2a   E2A   EP    VSS       rppd     w=10u    l=0.5u
+xre2b   E2B   EP    VSS       rppd     w=10u    l=0.5u
+
+* ------------------------------------------------------------------------------
+* Emitter resistor
+* ------------------------------------------------------------------------------
+* Bypassed at 8 and 16 GHz, it sets the driven average current from the
+* replica's rest current, as in the injection pair, so the second harmonic
+* no longer follows the drive level.
+xrsense EP    VSS   VSS       rppd     w=4u     l=2.04u  $ 150 ohm, 1.1 mA at 0 dBm, tt
+xcsense EP    VSS   cap_cmim  w=36.5u  l=36.5u    $ 2 pF
 
 * ------------------------------------------------------------------------------
 * Node A tuning and collector feed

@@ -426,21 +426,33 @@ def riolt_pushpush(block):
     block.label("B2", "M2", 20.0, b2[0])
 
     # emitter resistors, one under each unit, emitter head outward and
-    # ground head toward the axis, all ground heads on one bar below
+    # common head toward the axis, all common heads on one bar below
     top, bar = -6.5, (-19.8, -16.8)
     _, l = block.size("xre1a")
     for name, x in (("xre1a", OUTER[0]), ("xre2a", INNER[0]), ("xre2b", INNER[1]), ("xre1b", OUTER[1])):
         nodes = block.devices[name][0]
         w, _ = block.size(name)
         low, high = block.rppd(name, top - w / 2, x - l / 2, along="x", pad=2.0)
-        emitter, ground = (low, high) if x < 0 else (high, low)
+        emitter, common = (low, high) if x < 0 else (high, low)
         block.signal("M3", emitter[0], 0.0, emitter[2], top)
         block.stack("M1", "M3", *emitter, nodes[0])
         block.label(nodes[0], "M3", (emitter[0] + emitter[2]) / 2, top / 2)
-        block.ground("M1", ground[0], bar[1], ground[2], ground[3])
+        block.stack("M1", "M3", common[0], bar[1], common[2], common[3], "EP")
     reach = OUTER[1] - l / 2 - 0.13
-    block.ground("M1", -reach, bar[0], reach, bar[1])
-    block.label("VSS", "M2", 0.0, sum(bar) / 2)
+    block.stack("M1", "M3", -reach, bar[0], reach, bar[1], "EP")
+    block.label("EP", "M3", 0.0, sum(bar) / 2)
+
+    # emitter resistor on the axis below the base bias track, its ground head
+    # down, and its bypass below it with the top plate reaching up to EP
+    _, l = block.size("xrsense")
+    ground, sense = block.rppd("xrsense", 0.0, -25.0 - l, pad=1.6, wide=1.0)
+    block.signal("M3", -2.5, sense[1], 2.5, bar[1])
+    block.ground("M1", *ground)
+    block.label("VSS", "M2", 0.0, (ground[1] + ground[3]) / 2)
+    w, _ = block.size("xcsense")
+    mim = block.cmim("xcsense", -w / 2, ground[1] - 4.3 - w)
+    block.plate_to_ground(mim, "lrb")
+    block.top_plate(mim, sense, "M1", "EP")
 
     # input coupling at the row ends, below the substrate ties so that the
     # plane still reaches them, each joined at its inner edge
