@@ -44,7 +44,7 @@ KDS  LD   LS   {k_ds}
 * symmetric coil, not a field solution.
 .subckt riolt_output_coils CP CN FB OUTP OUTN VSS
 .param l_load  = 800p
-.param l_match = 995p
+.param l_match = 620p    $ about 42 ohm at the collector with the 88 fF series cap
 .param k_load  = 0.5
 .param k_match = 0.5
 .param r_load  = {2 * 3.14159265 * 24e9 * l_load / 10}

@@ -126,8 +126,9 @@ xkflat  FLAT   KICK   VSS  VSS  sg13_lv_nmos  w=0.5u   l=0.5u   ng=1
 * buffer, 2 units a side sharing 20 ohm, class AB at rest. Half the current
 * comes from the PTAT line, which lowers it at -40 C, where the buffer's
 * forward bias is highest, and raises it at 85 C, where its output is lowest.
-xmbuf   VBBUF  FLAT  VDD   VDD  riolt_bias_leg  i=400
-xmbufp  VBBUF  GATE  VDD   VDD  riolt_bias_leg  i=400
+* 1.4 mA in all holds VBBUF just under the headroom limit at slow and -40 C.
+xmbuf   VBBUF  FLAT  VDD   VDD  riolt_bias_leg  i=700
+xmbufp  VBBUF  GATE  VDD   VDD  riolt_bias_leg  i=700
 xqbuf   VBBUF  VBBUF EBUF  VSS  npn13G2
 xrebuf  EBUF   VSS   VSS        riolt_bias_res  r=40   w=10u
 

@@ -692,7 +692,8 @@ def riolt_buffer(block):
     mims = [block.cmim("xcfba", -1.0 - wf, floor), block.cmim("xcfbb", 1.0, floor)]
     block.plate_to_ground(mims[0], "lt")
     block.plate_to_ground(mims[1], "rt")
-    low, high = block.rppd("xrfb", 0.0, floor + wf + 4.53, pad=1.6, wide=0.5)
+    # 0.6 um from the caps' ground bands, which rules M4.f and M5.f ask of the wide pads
+    low, high = block.rppd("xrfb", 0.0, floor + wf + 4.88, pad=1.6, wide=0.5)
     block.stack("M1", "TM1", *low, "FB")
     for mim in mims:
         block.reach("TM1", mim, low, 1.0)
