@@ -123,12 +123,14 @@ xkflat  FLAT   KICK   VSS  VSS  sg13_lv_nmos  w=0.5u   l=0.5u   ng=1
 +       as=0.17p   ad=0.17p   ps=1.68u  pd=1.68u
 
 * ---- buffer replica ----------------------------------------------------------
-* buffer, 2 units a side sharing 20 ohm, class AB at rest. Half the current
-* comes from the PTAT line, which lowers it at -40 C, where the buffer's
-* forward bias is highest, and raises it at 85 C, where its output is lowest.
-* 1.4 mA in all holds VBBUF just under the headroom limit at slow and -40 C.
-xmbuf   VBBUF  FLAT  VDD   VDD  riolt_bias_leg  i=700
-xmbufp  VBBUF  GATE  VDD   VDD  riolt_bias_leg  i=700
+* buffer, 2 units a side sharing 20 ohm, class AB at rest. Most of the
+* current comes from the PTAT line, which lowers it at -40 C, where the
+* buffer's forward bias is highest, and raises it at 85 C, where its output
+* is lowest. 1.4 mA in all holds VBBUF just under the headroom limit at slow
+* and -40 C. The flat leg stays at 400 uA, because more gate on FLAT kept the
+* core from starting after the supply ramp at slow and 85 C.
+xmbuf   VBBUF  FLAT  VDD   VDD  riolt_bias_leg  i=400
+xmbufp  VBBUF  GATE  VDD   VDD  riolt_bias_leg  i=1000
 xqbuf   VBBUF  VBBUF EBUF  VSS  npn13G2
 xrebuf  EBUF   VSS   VSS        riolt_bias_res  r=40   w=10u
 
