@@ -828,8 +828,11 @@ extracted HBT blocks:
   by a 0 V source, of the whole core driven at 7.6, 8.0 and 8.5 GHz from
   -10 to +6 dBm with the transformer and the push-push pair in place. The
   pair's own terms come from runs at 8 GHz with node B held at AC ground,
-  and the band-pass section sits at the peak and Q of the transformer's
-  transfer from node A to node B.
+  and the band-pass section takes the centre and Q of the band-pass that
+  comes closest to the transfer from node A to node B over 12 to 21 GHz, a
+  complex multiple of it fitted by least squares. The present network is too
+  broad for a -3 dB width (a Q near 1.2 at typical), and the fit's rms
+  error is printed as xfmr_fit_rms_pct; the bench stops above 10 %.
 
 The fitted values at the three corners are listed in the next table, from
 ``make lockpower`` on the sources of commit f114a37. The model cards of the

@@ -625,3 +625,76 @@ drawn blocks, unless a note says schematic.
    current at the end of the 10 ms ramp, held to at least 20 uA like the
    reference's own row, with no operating point. The fault then reads
    4 pA of reference current, and the CI run caught it.
+
+10.13 Push-push pair set by its drive
+   The push-push pair's driven current followed its drive (0.30, 0.77 and
+   1.70 mA at -3, 0 and +3 dBm at typical, pairs_driven), so the 2f at
+   node B, and with it the enhanced injection, fell away at -3 dBm. The
+   lock width at typical was 4.22 % at -3 dBm against 9.69 % at 0 dBm,
+   and 3.28 % at 85 C and -3 dBm (lockrange at -3 dBm). The pair's four
+   20 ohm unit resistors now meet at one node, which a 150 ohm resistor
+   bypassed by 2 pF takes to ground, with its replica at 150 uA over
+   620 ohm on the PTAT line. The driven current now moves from 0.90 to 1.11
+   to 1.41 mA over -3, 0 and +3 dBm. Tried first on the schematic at
+   typical: 100 ohm with a 150 uA replica gave 1.04 to 1.76 mA, over the
+   1 mA budget, and 150 ohm with 200 uA gave 1.08 to 1.62 mA.
+
+10.14 Growth of the lock width from -3 to 0 dBm
+   With both pairs set from the reference, the injection still grows about
+   1.56 times from -3 to 0 dBm, and the lock width at typical by 1.60 times
+   (7.04 % to 11.25 %) against 1.25. The growth comes from how far the
+   pairs switch at -3 dBm, not from their average current: the push-push
+   pair at 120 uA over 150 ohm gave 252, 396 and 605 uA of 3f current at
+   -3, 0 and +3 dBm (growth 1.57), and at 200 uA over 220 ohm 270, 412 and
+   609 uA (1.53). The lock width at -3 dBm came to 6.11 % at typical and
+   85 C, 5.63 % at fast and 85 C and 6.89 % at slow and 85 C, against
+   7.2 %, while both band edges lock at -3 dBm at every corner that was run.
+
+10.15 The 16 GHz network loaded at rest
+   The injection pair's rest current loads node B through 1/gm (10.11). Its
+   replica now runs at 80 uA a unit and its emitter resistor at 100 ohm,
+   which keeps 0.90 mA driven at 0 dBm and gives the mode back a -3 dB
+   width at rest. transformer_peak moved from 15.77, 16.34 and 17.00 GHz
+   to 15.47, 15.95 and 16.49 GHz at slow, typical and fast (xfmr_ac).
+   Scratch copies of the xfmr_ac deck tried first: node B's damping branch
+   removed, 18.08 GHz at fast; both damping branches removed, 19.61 GHz;
+   L_D and L_S at 640 pH, 16.53 GHz with no -3 dB width; the replica at
+   60 uA with 75 ohm, 16.26 GHz. With the replica at 80 uA and the resistor
+   kept at 150 ohm, the driven current fell to 0.77 mA and the injection to
+   382 uA at 0 dBm, too weak. With the push-push pair changed and the
+   injection replica still at 115 uA, every band point locked at fast and
+   85 C, but the buffer reached 0.506 V of base-collector forward bias.
+
+10.16 Buffer saturation at a lower collector impedance
+   The buffer now drives the output through L_M of 620 pH instead of
+   995 pH, so its collector sees about 42 ohm instead of 75 ohm, with its
+   feed at 11 ohm and its replica at 400 uA from the flat line and 1000 uA
+   from the PTAT line, the most the bias headroom allows at slow and
+   -40 C (0.161 V against 0.15 V). The same output then needs less
+   collector swing. The buffer's own forward bias at -40 C fell to 0.46 V
+   at fast (from 0.593 V), and the output at slow and 85 C stayed at
+   267 mV. Tried on the way: base coupling 86 fF instead of 120 fF, which
+   left less load on the tank, so its swing and the oscillator's forward
+   bias rose (0.632 V at fast and -40 C); L_M at 651 pH with a 10 ohm
+   feed, Vce 1.408 V at fast and -40 C; 700 uA from the flat line, after
+   which the core did not start at slow, 1.14 V and 85 C (1.5 mV 30 ns
+   after the ramp). In scratch runs of the buffer alone, replicas of 2 mA
+   put VBBUF over its headroom limit, 20 ohm emitter resistors widened the
+   spread, and a collector load of 30 to 37.5 ohm dropped the output at
+   slow and 85 C to 250 to 270 mV.
+
+   The worst forward bias is not in the settled lock. It comes 2 to 2.5 ns
+   after the reference arrives, when the tank overshoots to about 1.45
+   times its settled swing, and with the buffer mended it lies in the
+   oscillator's units (0.524 V at fast and -40 C).
+
+10.17 Transformer fit of the model
+   The model bench took the 16 GHz mode's centre and Q from its -3 dB
+   width, which the loaded network at rest no longer had (10.11). It now
+   fits a band-pass, a complex multiple of it by least squares, to the
+   transfer from A to B over 12 to 21 GHz, with 2.1 % rms error at typical
+   (16.40 GHz, Q 1.19). The model's lock width then came to 12.17 % at
+   typical against 9.69 % from the transistors, 26 % apart against the
+   goal of 15 %, on the circuit before 10.13 (model bench, tt). At EN = 0
+   the two agree within 13 % (2.19 % against 2.50 %), so the model
+   overstates what the enhancement adds near the lock edges.
