@@ -7,11 +7,13 @@
 * ------------------------------------------------------------------------------
 * Cross-coupled pair
 * ------------------------------------------------------------------------------
-* Base coupling, 40 fF, about 0.55 of the tank swing at the base. With
+* Base coupling, 37 fF, about 0.53 of the tank swing at the base. With
 * 80 fF the bases' peaks met the collectors' troughs with 0.86 V of forward
-* bias at fast and -40 C, and 18 fF did not start at slow and -40 C.
-XCCP   TN    BP    cap_cmim  w=5.0u    l=5.0u
-XCCN   TP    BN    cap_cmim  w=5.0u    l=5.0u
+* bias at fast and -40 C, and 18 fF did not start at slow and -40 C. 40 fF
+* left 0.507 V while lock is acquired at fast and -40 C, and 34 fF started
+* too slowly at slow and 85 C.
+XCCP   TN    BP    cap_cmim  w=4.8u    l=4.8u
+XCCN   TP    BN    cap_cmim  w=4.8u    l=4.8u
 
 * Base bias, 1 kohm. Kept low so that the base RC stays below the envelope
 * time constant, because 5 kohm let the amplitude squeg at the fast corner.
