@@ -31,7 +31,7 @@ INJECT_DBM    = [-10, -4, 0, 6]
 INJECT_8G_DBM = [-7, -2, 2, 4]
 INJECT_STOP   = 2e-9
 INJECT_FINAL  = 8
-SWEEP_DBM     = [-10, -8, -6, -4, -2, 0, 2, 3, 4, 6]
+SWEEP_DBM     = [-10, -8, -6, -4, -3, -2, 0, 2, 3, 4, 6]
 
 KICK       = "ikick  tp  tn  pwl(0 0 10p 20u 20p 0)"
 MODEL_FILE = "riolt_ilft.model"
