@@ -24,9 +24,10 @@ each side. The bias block (riolt_bias) holds a delta-Vbe/R reference with a
 start-up circuit, a temperature-flat current (a Vbe/R current added to a
 copy of the delta-Vbe current), the replicas that bias the pairs and the
 buffer, a servo that holds the oscillator's average current at a ratio of
-the flat current, and the inverter of the EN pin. The injection pair's
-driven current is set by a 150 ohm emitter resistor, bypassed at 16 GHz, at
-the cold end of L_S.
+the flat current, and the inverter of the EN pin. Each pair's driven
+average current is set from its replica's rest current by an emitter
+resistor bypassed at 8 and 16 GHz: 150 ohm under the push-push pair's joined
+unit resistors, and 100 ohm at the cold end of L_S for the injection pair.
 
 ::
 
@@ -36,7 +37,7 @@ the cold end of L_S.
                 +-------v--------+  node A      +------v---------+  I(3f)   +-----------------+        +------------------+
       EN ------>| riolt_pushpush |---L_D   L_S--| riolt_inject   |--------->| riolt_osc       |------->| riolt_buffer     |--> OUTP/OUTN
                 | Q1/Q2, C_A     |     )(       | Q3/Q4, C_B     |  tank    | Q5/Q6 on L_T    |        | Q7/Q8, L_O,      |    24 GHz,
-                | class C        |   16 GHz  node B               |          | riolt_trim      |<-TRIM  | series C + L_M   |    150 ohm
+                | R_E 150 ohm    |   16 GHz  node B               |          | riolt_trim      |<-TRIM  | series C + L_M   |    150 ohm
                 +----------------+              +----------------+          +-----------------+        +------------------+    per side
                         ^                              ^                            ^                           ^
                 +-------+------------------------------+----------------------------+---------------------------+--+
@@ -392,91 +393,84 @@ in the plan. The typical bias_slow_ramp figure is given at -40 and 85 C.
 5. Lock range against input power
 ---------------------------------
 
-The lock range grows steeply with the reference power, because the class C
-push-push pair's second harmonic and the injection pair's third harmonic
-both rise faster than the drive. The table below gives the lock width at
-the typical corner, nominal code 01, from the Verilog-A model's sweep and
-from the transistors at three powers, where an empty cell was not run. The
-model's sweep is ``make
-lockpower`` (doc/lockpower.py, which writes doc/lock_power.csv and
-doc/lock_power_check.csv) with the model fitted at each corner, and the
-transistor points are the lockrange bench at -6, 0 and +3 dBm on the
-extracted HBT blocks (and at 0 dBm at slow and fast). The model was run on
-the sources of commit f114a37, and the transistors on the same circuit,
-whose design, layout and benches are unchanged since commit 60eb6e5. Both
-were made on the HBT blocks as first drawn, before the ground plane of
-Section 10, and have not been run again on the redrawn blocks or on the
-present circuit, where the CI run of Section 4 gives 9.69 % on the
-transistors at 0 dBm and typical and the model bench stops before its lock
-width (Section 12).
+Both pairs' driven average currents are set by bypassed emitter resistors
+from their replicas' rest currents, so the injection no longer rises with a
+high power of the drive. It still grows about 1.56 times from -3 to 0 dBm,
+because the pairs switch only partly at -3 dBm, and the lock width grows
+1.57 to 1.72 times (Section 12). The table below gives the lock width at the
+nominal code 01 from the transistors' lockrange bench at -3, 0 and +3 dBm
+at 27 C and from the Verilog-A model fitted at the same corner, both from
+``make lockpower`` (doc/lockpower.py, which writes doc/lock_power.csv and
+doc/lock_power_check.csv), the transistors on the sources of commit 5c1a4c1
+and the model's sweep on commit dc9a3f1, on the same circuit and the
+extracted HBT blocks (C).
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 21 21 21 21
+   :widths: 20 20 20 20 20
 
-   * - Reference
+   * - Corner, reference
      - EN = 1, model
      - EN = 1, transistors
      - EN = 0, model
      - EN = 0, transistors
-   * - -10 dBm
-     - no lock
-     -
-     - no lock
-     -
-   * - -6 dBm
-     - no lock
-     - 0.16 %
-     - no lock
-     - no lock
-   * - -4 dBm
-     - 0.78 %
-     -
-     - no lock
-     -
-   * - -2 dBm
-     - 2.19 %
-     -
-     - no lock
-     -
-   * - 0 dBm
-     - 7.19 %
-     - 7.42 %
-     - no lock
-     - 0.31 %
-   * - +2 dBm
-     - 15.9 %
-     -
-     - 1.56 %
-     -
-   * - +3 dBm
-     - 20.5 %
-     - 24.5 %
+   * - tt, -3 dBm
+     - 12.33 %
+     - 7.05 %
+     - 2.81 %
+     - 1.72 %
+   * - tt, +0 dBm
+     - 12.67 %
+     - 11.41 %
+     - 2.35 %
      - 2.50 %
-     - 2.67 %
-   * - +4 dBm
-     - 23.5 %
-     -
-     - 3.44 %
-     -
-   * - +6 dBm
-     - 36.2 %
-     -
-     - 9.21 %
-     -
+   * - tt, +3 dBm
+     - 33.59 %
+     - 17.33 %
+     - 3.12 %
+     - 4.08 %
+   * - slow, -3 dBm
+     - 13.87 %
+     - 8.76 %
+     - 2.81 %
+     - 1.72 %
+   * - slow, +0 dBm
+     - 15.91 %
+     - 13.75 %
+     - 3.12 %
+     - 2.82 %
+   * - slow, +3 dBm
+     - 14.85 %
+     - 20.73 %
+     - 2.19 %
+     - 5.01 %
+   * - fast, -3 dBm
+     - 10.46 %
+     - 5.63 %
+     - 2.19 %
+     - 1.41 %
+   * - fast, +0 dBm
+     - 10.16 %
+     - 9.69 %
+     - 1.88 %
+     - 2.50 %
+   * - fast, +3 dBm
+     - 39.69 %
+     - 14.83 %
+     - 6.36 %
+     - 3.76 %
+
+At 0 dBm, where the model is fitted and judged, it lies 11.0 % wide of the
+transistors at typical, 15.7 % at slow and 4.9 % at fast. Away from 0 dBm
+its injection polynomial does not follow the pairs: at -3 dBm it gives 1.6
+to 1.9 times the transistors' width and at +3 dBm from 0.7 to 2.7 times, so
+the model's sweep is not a guide to the lock range away from 0 dBm.
 
 A lock width is measured by bisection from the free-running frequency, with
 a run called locked when the phase of the 3f tone moves by at most 10 degrees
-peak to peak over the last 40 input periods of a 12 ns run. Below about
-0.3 % the lock does not settle within that window from an arbitrary starting
-phase, so such narrow ranges depend on the phase at which the reference
-arrives: the model reads no lock at -6 dBm, and the transistors, whose
-oscillator starts from noise, read 0.16 %. At 0 dBm the model is 3.1 % narrower than
-the transistors with enhancement on, and at +3 dBm 16 % narrower. At 0 dBm
-the model gives 17.0 % at slow and 2.81 % at fast, against 21.9 % and
-2.35 % on the transistors (lockrange at those corners, same command). The
-bisection searches 20 % either side of the centre, so a width near 40 %
-(slow, +3 dBm and above) means that the edge lies beyond the search.
+peak to peak over the last 40 input periods of a 12 ns run. The bisection
+searches 20 % either side of the centre, so a width near 40 % means that the
+edge lies beyond the search.
 
 .. image:: lock_power.png
    :alt: Lock range against reference power, model and transistors at three corners
@@ -835,7 +829,9 @@ extracted HBT blocks:
   error is printed as xfmr_fit_rms_pct; the bench stops above 10 %.
 
 The fitted values at the three corners are listed in the next table, from
-``make lockpower`` on the sources of commit f114a37. The model cards of the
+``make lockpower`` on the sources of commit dc9a3f1 (extracted HBT blocks,
+C), with the transistors' lock width from the same command on commit
+5c1a4c1, whose circuit is the same. The model cards of the
 three corners, generated by the same command, are model/riolt_ilft_tt.model,
 model/riolt_ilft_slow.model and model/riolt_ilft_fast.model.
 
@@ -848,57 +844,57 @@ model/riolt_ilft_slow.model and model/riolt_ilft_fast.model.
      - slow
      - fast
    * - Coil L (pH)
-     - 507.3
-     - 507.3
-     - 508.0
+     - 477.4
+     - 476.3
+     - 479.2
    * - Tank capacitance, code 01, at rest (fF)
-     - 47.2
-     - 49.5
-     - 44.6
+     - 56.0
+     - 58.8
+     - 52.7
    * - Tank loss at rest / at full swing (mS)
-     - 1.64 / 1.84
-     - 1.66 / 1.90
-     - 1.61 / 1.78
+     - 1.67 / 2.01
+     - 1.67 / 1.97
+     - 1.66 / 2.02
    * - Pair g_lin, g0, I_sat (mS, mS, uA)
-     - -0.64, 3.25, 329
-     - -0.59, 2.75, 214
-     - -0.69, 3.75, 456
+     - -0.19, 2.96, 516
+     - -0.19, 2.96, 408
+     - -0.20, 3.07, 636
    * - Pair capacitance C_osc (fF)
-     - 38.9
-     - 41.9
-     - 35.3
-   * - Transformer mode f_mix, Q_mix
-     - 16.15 GHz, 2.85
-     - 15.68 GHz, 2.95
-     - 16.67 GHz, 2.78
+     - 33.7
+     - 35.9
+     - 31.3
+   * - Transformer mode f_mix, Q_mix, fit error
+     - 16.11 GHz, 1.43, 2.3 %
+     - 15.69 GHz, 1.56, 2.5 %
+     - 16.54 GHz, 1.33, 2.2 %
    * - 3f current at 8 GHz, 0 dBm, EN = 1 / EN = 0 (uA)
-     - 230 / 24.1
-     - 349 / 52.7
-     - 152 / 15.7
+     - 403 / 108
+     - 394 / 104
+     - 418 / 119
    * - EN = 1 mixed term against the own term at 8 GHz, 0 dBm
-     - 2.96 at 175 deg
-     - 3.10 at 173 deg
-     - 2.89 at 177 deg
+     - 2.24 at 178 deg
+     - 2.19 at 176 deg
+     - 2.34 at -179 deg
    * - Injection fit error, rms of own size, EN = 1 / EN = 0
-     - 10.6 % / 1.5 %
-     - 21.7 % / 3.7 %
-     - 4.8 % / 2.3 %
+     - 40.5 % / 14.1 %
+     - 42.2 % / 14.2 %
+     - 36.4 % / 13.0 %
    * - Free-running, transistors (GHz, mV differential on the tank)
-     - 24.20, 335
-     - 23.46, 192
-     - 24.94, 517
+     - 24.36, 304
+     - 23.73, 247
+     - 25.07, 383
    * - Free-running, model
-     - 24.15, 336
-     - 23.42, 194
-     - 24.88, 518
+     - 24.31, 307
+     - 23.69, 249
+     - 25.02, 387
    * - Lock width at 0 dBm, EN = 1, model
-     - 7.19 %
-     - 17.0 %
-     - 2.81 %
+     - 12.67 %
+     - 15.91 %
+     - 10.16 %
    * - Lock width at 0 dBm, EN = 1, transistors
-     - 7.42 %
-     - 21.9 %
-     - 2.35 %
+     - 11.41 %
+     - 13.75 %
+     - 9.69 %
 
 The linear term g_lin came out negative at every corner. The pair's
 negative conductance falls more slowly with amplitude than a tanh alone
@@ -908,12 +904,13 @@ the swing, and the fit holds the describing function within 0.3 % rms from
 injection current over -10 to +6 dBm at 7.6 to 8.5 GHz, where it was fitted.
 
 The goal model_agreement asks the model's lock width at 0 dBm, fitted at
-the typical corner, to lie within 15 % of the transistors'. On the previous
-circuit, with the redrawn blocks, the model gave 6.88 % against the
-transistors' 7.27 % (CI run of commit b56cb8d). On the present circuit the
-model bench stops at its transformer fit (Section 12), so the goal is not
-measured. The table above and the fault's figures below were made on the
-blocks as first drawn and have not been run again.
+the typical corner, to lie within 15 % of the transistors'. It is 11.0 %
+wide at typical, 4.9 % at fast and 15.7 % at slow, where it misses
+(Section 12). The injection fit with enhancement on leaves 36 to 42 % rms,
+because an odd polynomial of the reference does not follow pairs whose
+driven current is held by an emitter resistor, so the model is judged at
+0 dBm only (Section 5). The fault's figures below were made on the blocks
+as first drawn and have not been run again.
 
 The planted fault reversed_winding winds L_S the other way. In a patched
 copy the xfmr_ac bench read a transfer phase of 177 degrees, against the

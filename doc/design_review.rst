@@ -251,10 +251,12 @@ Section 3 lists the repairs that were made at the same time.
        -6 dBm, 24.5 % at +3 dBm at typical).
      - serious
      - The oscillator's and buffer's replicas take a flat current, and a
-       servo holds the oscillator's average current at a ratio of it. The
-       injection pair is driven through 150 fF and a 150 ohm emitter
-       resistor bypassed at 16 GHz sets its driven current from a PTAT rest
-       current, so it moves by 1.27 times over 3 dB of drive.
+       servo holds the oscillator's average current at a ratio of it. Each
+       pair's driven current is set from a PTAT rest current by an emitter
+       resistor bypassed at 8 and 16 GHz (150 ohm under the push-push pair,
+       100 ohm at the cold end of L_S), so the injection pair's current
+       moves from 0.68 to 0.90 to 1.23 mA and the push-push pair's from 0.90
+       to 1.11 to 1.41 mA over -3, 0 and +3 dBm at typical.
      - Bench pairs_driven at every corner prints each pair's current and
        injection at -3, 0 and +3 dBm. The lock width at -3, 0 and +3 dBm at
        every corner is a target of make lockpower, not run on this circuit
@@ -281,11 +283,10 @@ Section 3 lists the repairs that were made at the same time.
      - Servo loops that held each pair's driven current were built and
        dropped, because at rest they hold the pairs at their driven current,
        which loaded node B and surged at the reference's arrival
-       (doc/failures.rst, 10.3). The injection pair's current is set by its
-       bypassed emitter resistor. The push-push pair is still set by its
-       drive.
-     - Bench pairs_driven at every corner. The push-push pair stands on the
-       pending list.
+       (doc/failures.rst, 10.3). Both pairs' driven currents are set by a
+       bypassed emitter resistor from the replica's rest current
+       (10.13, 10.15).
+     - Bench pairs_driven at every corner.
    * - 22
      - A half-width of 3.6 % at 0 dBm falls to about 2.3 % at -3 dBm under
        the growth first allowed, below the 2.6 % that a code 1.35 % from

@@ -201,10 +201,10 @@ written by the same script.
 ![The four drawn blocks](doc/riolt_core.png)
 
 The resistance of each emitter, degeneration and ground path, read from
-Magic's RC extraction of the drawn blocks (CI run of section 3 for the
-oscillator's and the injection pair's emitter resistors, which changed; the
-previous drawing's figures for the rest, whose paths are unchanged), is in
-the next table. Each figure
+Magic's RC extraction of the drawn blocks (`signoff run
+signoff/riolt_core.toml` on commit 6b01f9e for the push-push pair's and the
+injection pair's emitter resistors, which changed; earlier runs of the same
+drawing for the rest, whose paths are unchanged), is in the next table. Each figure
 holds the rppd head's contact (about 7.5/w ohm a head, w in um), which is
 part of the resistor and is given apart where it dominates. Magic puts no
 resistance on the wire into an npn13G2, so the short strap from each unit to
@@ -212,9 +212,10 @@ its stack is estimated from the geometry (about 0.1 ohm).
 
 | Block | Path | Resistance | Share of the resistor fed |
 |---|---|---|---|
-| riolt_pushpush | each emitter to its 20 ohm resistor, and its ground end to VSS | 0.98 to 1.03 and 0.71 to 0.77 ohm, of which about 0.7 ohm a head is contact, so 0.3 ohm of wiring | 1.5 % |
+| riolt_pushpush | each emitter to its 20 ohm resistor | 0.98 to 1.03 ohm, of which about 0.7 ohm a head is contact, so 0.3 ohm of wiring | 1.5 % |
+| riolt_pushpush | node EP (the joined 20 ohm resistors) to the 150 ohm emitter resistor and its 2 pF bypass, and the resistor's ground end to VSS | 0.74 to 0.80 ohm from the EP label to each 20 ohm head (about 0.75 ohm of it contact), 1.90 ohm to the 150 ohm head and 0.94 ohm to the bypass, and 1.66 ohm to VSS, almost all of the last two heads' contact (1.9 ohm a head) | about 1 % of 150 ohm |
 | riolt_inject | the four emitters to C_B and to the damping branch (node B) | 0.54 ohm, equal on both sides | not a resistor |
-| riolt_inject | node FS to its 150 ohm emitter resistor and to its 2 pF bypass, and the resistor's ground end to VSS | 2.86, 0.03 and 2.62 ohm, of which about 1.9 ohm a head is contact | about 1.1 % |
+| riolt_inject | node FS to its 100 ohm emitter resistor and to its 2 pF bypass, and the resistor's ground end to VSS | 2.86, 0.03 and 2.39 ohm, of which about 1.9 ohm a head is contact | about 1.4 % |
 | riolt_osc | emitter node EO to the 75 ohm emitter resistor, and its ground end to VSS | 1.78 and 1.76 ohm, almost all of it the heads' contact (about 1.9 ohm a head) | under 1 % of wiring |
 | riolt_buffer | each emitter to its bypass cap, to its 40 ohm resistor, and ground end to VSS | 0.21, 1.41 and 1.52 ohm, of which 1.27 ohm a head is contact and pad, so about 0.2 ohm of wiring a side | 0.5 % |
 
@@ -242,32 +243,43 @@ then finds the model's lock width at 0 dBm by the transistors' own
 bisection and lock measure. The datasheet (section 11) gives the equations,
 the fits and their errors.
 
-| Corner | Model at 0 dBm, EN = 1 | Transistors at 0 dBm, EN = 1 | Run |
-|---|---|---|---|
-| tt | 6.88 % | 7.27 % | CI run of commit b56cb8d (previous circuit, redrawn blocks, C) |
-| slow | 17.0 % | 21.9 % | make lockpower, previous circuit, blocks as first drawn (C) |
-| fast | 2.81 % | 2.35 % | make lockpower, previous circuit, blocks as first drawn (C) |
+The next table compares the model with the transistors at 0 dBm, both from
+`make lockpower` (transistors on the sources of commit 5c1a4c1, the model
+sweep on commit dc9a3f1, which adds -3 dBm to it; the circuit of section 3,
+extracted HBT blocks, C).
 
-These rows belong to the previous circuit, whose pairs were lightly driven
-class C pairs on the PTAT reference. On the present circuit the model bench
-stops at tt (section 3): the injection pair's rest current loads node B, so
-the 16 GHz network at rest has no -3 dB width inside the bench's sweep and
-the model's transformer section cannot be fitted. The goal model_agreement
-therefore stands on the pending list, not measured. The lock range against
-input power below was also made on the previous circuit.
+| Corner | Model at 0 dBm, EN = 1 | Transistors at 0 dBm, EN = 1 | Model against transistors |
+|---|---|---|---|
+| tt | 12.67 % | 11.42 % | +11.0 % |
+| slow | 15.91 % | 13.75 % | +15.7 % |
+| fast | 10.16 % | 9.69 % | +4.9 % |
+
+The goal model_agreement (within 15 % at tt) is met, and the model stays
+within 15 % at fast but not at slow, where it is 15.7 % wide of the
+transistors. That stands on the pending list as model_corners. The model
+bench fits the 16 GHz mode as a band-pass over 12 to 21 GHz, because the
+loaded network at rest is too broad for a -3 dB width (Q about 1.2).
 
 `make lockpower` (outside CI) sweeps the model's lock range from -10 to
 +6 dBm at the three corners in both EN states, runs the transistors' lock
 range at -3, 0 and +3 dBm at every corner, and writes `doc/lock_power.csv`,
 `doc/lock_power_check.csv` and the model cards
-`model/riolt_ilft_{tt,slow,fast}.model`. Its committed tables come from an
-earlier version of the target, which ran the transistors at -6, 0 and
-+3 dBm at typical and at 0 dBm at slow and fast. Its model runs were made on the
-sources of commit f114a37, and its transistor runs on the same circuit, whose
-design, layout and benches are unchanged since commit 60eb6e5. At typical the model gives 7.19 % at 0 dBm and 20.5 % at
-+3 dBm, against 7.42 % and 24.5 % on the transistors. At -6 dBm the
-transistors lock over 0.16 % and the model does not settle into lock in the
-bench's window.
+`model/riolt_ilft_{tt,slow,fast}.model`. The transistors' lock width with
+enhancement on, from the same run, is in the next table.
+
+| Corner | -3 dBm | 0 dBm | +3 dBm | Growth from -3 to 0 dBm |
+|---|---|---|---|---|
+| tt | 7.05 % | 11.42 % | 17.33 % | 1.62 |
+| slow | 8.76 % | 13.75 % | 20.73 % | 1.57 |
+| fast | 5.63 % | 9.69 % | 14.83 % | 1.72 |
+
+The lock width at -3 dBm misses 7.2 % at typical and fast, and the growth
+from -3 to 0 dBm misses 1.25 at every corner, although both band edges lock
+at -3 dBm at every corner and both temperature ends (section 3). Both stand
+on the pending list (lock_width_low_power, lock_growth). These runs are at
+27 C. At 85 C, on the circuit before the oscillator's base coupling went from
+40 to 37 fF, the lock width at -3 dBm was 6.11 % at typical, 5.63 % at fast
+and 6.89 % at slow (`signoff sim` of the lockrange bench at -3 dBm).
 
 The planted fault reversed_winding winds the transformer's source coil the
 other way. The row transformer_phase catches it (177 degrees at tt), and in
