@@ -42,7 +42,7 @@ foreach code 00 01 10 11
   * reset drops the save list, so it is given again for every code
   reset
   save v(xdut.tp) v(xdut.tn) v(loadp) v(loadn) v(xdut.cp) v(xdut.cn)
-  save v(xdut.xosc.eo) v(xdut.xbuffer.empa) v(xdut.xbuffer.emna) v(xdut.vbosc) v(xdut.vbbuf)
+  save v(xdut.eo) v(xdut.xbuffer.empa) v(xdut.xbuffer.emna) v(xdut.vbosc) v(xdut.vbbuf)
   save i(vsupply) @n.xdut.xbias.xcore.xrdelta.nr1[ibody]
   tran 0.5p 10n 0 0.5p
 
@@ -90,8 +90,8 @@ foreach code 00 01 10 11
     * ---- supply current and Vce ----
     * Block currents are not read, because the drawn blocks are simulated as
     * extracted netlists whose devices are renumbered.
-    let vc5 = v(xdut.tp) - v(xdut.xosc.eo)
-    let vc6 = v(xdut.tn) - v(xdut.xosc.eo)
+    let vc5 = v(xdut.tp) - v(xdut.eo)
+    let vc6 = v(xdut.tn) - v(xdut.eo)
     * each buffer emitter is a net of its own, so the A units stand for their sides
     let vc7 = v(xdut.cp) - v(xdut.xbuffer.empa)
     let vc8 = v(xdut.cn) - v(xdut.xbuffer.emna)
