@@ -13,7 +13,7 @@ oscillator path of a point-to-point microwave backhaul transceiver. It is
 built on IHP SG13G2 with npn13G2 transistors in the RF path and sg13_lv MOS
 devices in the bias and the switches.
 
-A class C push-push pair (riolt_pushpush) and an injection pair
+A push-push pair (riolt_pushpush) and an injection pair
 (riolt_inject) share the reference. The push-push pair's second harmonic
 reaches the injection pair's joined emitters (node B) through a transformer
 resonated at 16 GHz, where it mixes with the fundamental into a larger
@@ -156,12 +156,11 @@ temperatures (start-up at 1.14 V, stress at 1.26 V, the bias rows at -40 and
 4. Electrical characteristics
 -----------------------------
 
-Every figure in this section comes from the CI run of commit 2d41ef9
+Every figure in this section comes from the CI run of commit ac6fefb
 (``.ci/run`` on a clean clone with an empty HOME, 2026-12-21), in which
-``signoff run signoff/riolt.toml`` ended SIGNOFF OPEN: every row passed
-except saturation at -40 C, the band edges at -3 dBm at 85 C at typical and
-fast and the transformer peak at fast, and the goal model_agreement was not
-measured, all of which stand on the list of open items (Section 12). The
+``signoff run signoff/riolt.toml`` ended SIGNOFF PASS, goal model_agreement
+included. The aims that the design holds beyond the limits and misses are on
+the list of open items (Section 12). The
 four HBT blocks are simulated on their extracted netlists (Magic,
 capacitance only, marked C), while the bias block, the trim and the wiring
 between blocks are on schematic transistors and estimates, so the sign-off
@@ -185,197 +184,197 @@ over the corners and conditions that the row runs at.
    * - Phase error, locked at 24.0 GHz (lock_typical)
      - code 01, peak to peak over the final 40 input periods
      - 
-     - 1.44 deg
+     - 1.20 deg
      - 
      - at most 10 deg
      - extracted HBT blocks (C)
    * - Unlocked points of 23.7 to 24.3 GHz (lock_band)
      - 7 points at 0 dBm, one code a corner and temperature end
      - 0
-     - 0
+     - 0 / 0
      - 0
      - 0
      - extracted HBT blocks (C)
    * - Unlocked band edges at -3 dBm (band_edges_low_power)
      - 23.7 and 24.3 GHz with the band's code, -40 and 85 C
      - 0
-     - 0 / 1
-     - 1 (tt and fast, 85 C)
-     - 0, missed at 85 C
+     - 0 / 0
+     - 0
+     - 0
      - extracted HBT blocks (C)
    * - Lock width, EN = 1 (lock_width)
      - code 01, tt only
      - 
-     - 9.69 %
+     - 11.4 %
      - 
      - at least 7 %
      - extracted HBT blocks (C)
    * - Lock width EN = 0 over EN = 1 (enhancement_ratio)
      - code 01, tt only
      - 
-     - 0.258
+     - 0.219
      - 
      - at most 0.667
      - extracted HBT blocks (C)
    * - P(3f) - P(f) per side (fundamental_rejection)
      - worst over the band grid, -40 and 85 C
-     - 41.1 dB (slow, -40 C)
-     - 42.7 / 42.3 dB
-     - 45.9 dB
+     - 43.7 dB (slow, -40 C)
+     - 45.0 / 47.4 dB
+     - 49.8 dB (fast, 85 C)
      - at least 20 dB
      - extracted HBT blocks (C)
    * - Output amplitude per side into 150 ohm (output_amplitude)
      - worst over the band grid, -40 and 85 C
-     - 262 mV (slow, 85 C)
-     - 375 / 327 mV
-     - 469 mV (fast, -40 C)
+     - 284.5 mV (slow, -40 C)
+     - 358.6 / 363.2 mV
+     - 480.9 mV (fast, 85 C)
      - at least 250 mV
      - extracted HBT blocks (C)
    * - Free-running output per side after a 10 ns supply ramp (startup)
      - slow, 1.14 V, -40 and 85 C, no input
-     - 236 mV (85 C)
+     - 159.8 mV (slow, 85 C, 1.14 V)
      - 
-     - 331 mV (-40 C)
+     - 326.8 mV (slow, -40 C, 1.14 V)
      - at least 100 mV
      - extracted HBT blocks (C)
    * - Lock time at 24.0 GHz (mismatch_lock_time)
      - tt, 10 mismatch samples with fixed seeds
-     - 0.63 ns
+     - 0.500 ns (tt sample 5)
      - 
-     - 1.88 ns
+     - 1.50 ns (tt sample 1)
      - at most 10 ns
      - extracted HBT blocks (C)
    * - Supply power, locked at 24.0 GHz (supply_power)
      - tt, 1.2 V, 27 C
      - 
-     - 11.2 mW
+     - 14.8 mW
      - 
      - at most 30 mW
      - extracted HBT blocks (C)
    * - Highest Vce of any npn13G2 (vce_peak)
      - 1.26 V, -40 and 85 C, locked at 23.7, 24.0, 24.3 GHz, both EN
-     - 1.331 V
-     - 1.382 / 1.346 V
-     - 1.429 V (fast, -40 C)
+     - 1.344 V (slow, 85 C, 1.26 V)
+     - 1.398 / 1.351 V
+     - 1.435 V (fast, -40 C, 1.26 V)
      - at most 1.5 V
      - extracted HBT blocks (C)
    * - P(3f) - P(2f) per side (hrr2_mismatch, stretch)
      - tt, 10 mismatch samples
-     - 40.6 dB
+     - 39.3 dB (tt sample 4)
      - 
-     - 42.8 dB
+     - 45.3 dB (tt sample 5)
      - at least 30 dB
      - extracted HBT blocks (C)
    * - Reference after a 10 ms ramp (bias_slow_ramp)
      - every corner, -40 and 85 C
      - 35.1 uA (slow, -40 C)
      - 38.4 / 60.8 uA
-     - 67.2 uA
+     - 67.2 uA (fast, 85 C)
      - at least 30 uA
      - schematic, bias alone
    * - Phase margin of the reference loop (bias_phase_margin)
      - every corner, -40 and 85 C
-     - 91.7 deg
-     - 91.9 deg
-     - 92.1 deg
+     - 91.2 deg
+     - 91.2 / 91.3 deg
+     - 91.3 deg (fast, 85 C)
      - at least 60 deg
      - schematic, bias alone
    * - Model lock width at 0 dBm (model_lock_width, stretch)
      - tt, parameters fitted at tt
      - 
-     - not measured
+     - 12.7 %
      - 
-     - goal: within 15 % of lock_width, open
-     - model bench stops (Section 12)
+     - goal: within 15 % of lock_width, 11.0 % apart
+     - model fitted on extracted HBT blocks (C)
    * - Transfer peak of the 16 GHz network (transformer_peak)
      - A to B, core at rest
-     - 15.77 GHz (slow)
-     - 16.34 GHz
-     - 17.00 GHz (fast)
-     - 15.2 to 16.8 GHz, missed at fast
+     - 15.47 GHz (slow)
+     - 15.95 GHz
+     - 16.49 GHz (fast)
+     - 15.2 to 16.8 GHz
      - extracted HBT blocks (C)
    * - Transfer phase at 16 GHz against v(B) = -v(A) (transformer_phase)
      - core at rest
-     - -10.3 deg (slow)
-     - -5.6 deg
-     - -1.3 deg (fast)
+     - -12.7 deg (slow)
+     - -7.12 deg
+     - -1.96 deg (fast)
      - within 30 deg
      - extracted HBT blocks (C)
    * - Distance of every mode from 8, 24 and 32 GHz (transformer_modes)
      - core at rest
-     - 24.5 % (fast)
-     - 27.7 %
-     - 28.4 %
+     - 31.1 % (slow)
+     - 32.2 %
+     - 32.2 %
      - at least 10 %
      - extracted HBT blocks (C)
    * - Driven phase of 2f at B against -2f at A (transformer_driven_phase)
      - both pairs at 0 dBm
-     - -5.0 deg (slow)
-     - -3.9 deg
-     - -3.0 deg
+     - -5.42 deg (fast)
+     - -5.30 deg
+     - -4.98 deg (slow)
      - within 30 deg
      - extracted HBT blocks (C)
    * - Peak collector current of a unit (pairs_peak_current)
      - 0 dBm
-     - 0.67 mA
-     - 0.88 mA
-     - 1.14 mA (slow)
+     - 1.04 mA (slow)
+     - 1.16 mA
+     - 1.29 mA (fast)
      - at most 3 mA
      - extracted HBT blocks (C)
    * - 3f injection current, EN = 1 over EN = 0 (pairs_enhancement)
      - 0 dBm
-     - 2.24 (fast)
-     - 3.00
-     - 4.19
+     - 3.46 (fast)
+     - 3.65
+     - 3.83 (slow)
      - at least 1.6
      - extracted HBT blocks (C)
    * - Highest base-collector forward bias (saturation)
      - band runs of one code, every corner, -40 and 85 C
-     - 0.410 V (slow, 85 C)
-     - 0.566 / 0.430 V
-     - 0.593 V (fast, -40 C)
-     - at most 0.5 V, missed at -40 C
+     - 0.364 V (fast, 85 C)
+     - 0.449 / 0.371 V
+     - 0.479 V (fast, -40 C)
+     - at most 0.5 V
      - extracted HBT blocks (C)
    * - Q of the switched trim capacitance (trim_q)
      - 24 GHz
      - 43.5 (slow)
      - 50.0
-     - 52.1
+     - 52.1 (fast)
      - at least 30
      - schematic, trim alone
    * - Supply less the highest bias node (bias_headroom)
      - slow, -40 and 85 C
-     - 0.198 V (-40 C)
+     - 0.161 V (slow, -40 C)
      - 
-     - 0.270 V
+     - 0.206 V (slow, 85 C)
      - at least 0.15 V
      - extracted HBT blocks (C)
    * - Phase margin of the flat current loop (bias_flat_phase_margin)
      - every corner, -40 and 85 C
-     - 85.1 deg
-     - 88.3 / 87.1 deg
-     - 90.2 deg
+     - 85.4 deg (fast, 85 C)
+     - 88.7 / 87.6 deg
+     - 90.9 deg (slow, -40 C)
      - at least 60 deg
      - schematic, bias alone
    * - Flat generator's Vbe/R current after a 10 ms ramp (bias_flat_ramp)
      - every corner, -40 and 85 C
      - 26.1 uA (slow, 85 C)
-     - 32.2 / 28.6 uA
-     - 35.7 uA
+     - 32.2 / 28.5 uA
+     - 35.7 uA (fast, -40 C)
      - at least 20 uA
      - schematic, bias alone
    * - Phase margin of the oscillator's current servo (servo_phase_margin)
      - every corner, -40 and 85 C, at rest
-     - 68.1 deg (fast, -40 C)
-     - 71.8 / 91.2 deg
-     - 97.5 deg
+     - 68.0 deg (fast, -40 C)
+     - 71.6 / 91.3 deg
+     - 97.6 deg (slow, 85 C)
      - at least 60 deg
      - extracted HBT blocks (C)
    * - Servo error after a 10 ms ramp (servo_slow_ramp)
      - every corner, -40 and 85 C
-     - 3.6 %
-     - 4.3 / 4.5 %
-     - 5.1 %
+     - 3.57 % (slow, -40 C)
+     - 4.31 / 4.53 %
+     - 5.12 % (fast, 85 C)
      - at most 10 %
      - extracted HBT blocks (C)
    * - Ring of the reference after a supply step (bias_ring)
@@ -500,64 +499,64 @@ the codes used are listed below, from the CI run of Section 4.
      - Unlocked at 0 dBm
      - Edges unlocked at -3 dBm
    * - tt, 1.2 V, -40 C
-     - 25.16 GHz
-     - 24.48 GHz
-     - 23.77 GHz
-     - 23.18 GHz
+     - 25.24 GHz
+     - 24.56 GHz
+     - 23.84 GHz
+     - 23.25 GHz
      - 10
-     - -0.96 %
+     - -0.65 %
      - 0
      - 0
    * - tt, 1.2 V, 85 C
-     - 24.88 GHz
-     - 24.19 GHz
-     - 23.53 GHz
-     - 22.94 GHz
+     - 24.91 GHz
+     - 24.22 GHz
+     - 23.56 GHz
+     - 22.96 GHz
      - 01
-     - +0.78 %
+     - +0.89 %
      - 0
-     - 1 (23.7 GHz)
+     - 0
    * - slow, 1.14 V, -40 C
-     - 24.37 GHz
-     - 23.65 GHz
-     - 22.95 GHz
-     - 22.32 GHz
+     - 24.47 GHz
+     - 23.72 GHz
+     - 23.02 GHz
+     - 22.39 GHz
      - 01
-     - -1.48 %
+     - -1.15 %
      - 0
      - 0
    * - slow, 1.14 V, 85 C
-     - 24.14 GHz
-     - 23.38 GHz
-     - 22.69 GHz
-     - 22.07 GHz
+     - 24.18 GHz
+     - 23.43 GHz
+     - 22.73 GHz
+     - 22.10 GHz
      - 00
-     - +0.59 %
+     - +0.75 %
      - 0
      - 0
    * - fast, 1.26 V, -40 C
-     - 26.06 GHz
-     - 25.31 GHz
-     - 24.70 GHz
-     - 24.04 GHz
+     - 26.13 GHz
+     - 25.40 GHz
+     - 24.77 GHz
+     - 24.11 GHz
      - 11
-     - +0.15 %
+     - +0.45 %
      - 0
      - 0
    * - fast, 1.26 V, 85 C
-     - 25.71 GHz
-     - 25.08 GHz
-     - 24.44 GHz
+     - 25.72 GHz
+     - 25.09 GHz
+     - 24.45 GHz
      - 23.88 GHz
      - 11
-     - -0.52 %
+     - -0.49 %
      - 0
-     - 1
+     - 0
 
 Every point from 23.7 to 24.3 GHz locks with the code in the table at every
-corner and temperature end. At -3 dBm one band edge stays unlocked at 85 C
-at typical and fast. The lowest output of a locked grid is 262 mV per side
-(slow, 85 C). The host chooses the code per part, for example from a
+corner and temperature end, and both band edges lock at -3 dBm, each with
+the first code tried. The lowest output of a locked grid is 284.5 mV per
+side (slow, -40 C). The host chooses the code per part, for example from a
 frequency count of the free-running output with the reference off.
 
 .. image:: trim_codes.png
@@ -567,23 +566,23 @@ frequency count of the free-running output with the reference off.
 -------------------------
 
 With the reference off and the supply ramped from 0 to 1.14 V in 10 ns,
-the oscillator starts from the noise of its tank and swings 236 mV per side
-at the output after 40 ns at slow and 85 C, and 331 mV at slow and -40 C
-(row startup). The bias reference reads 36.7 uA at -40 C and 53.5 uA at
+the oscillator starts from the noise of its tank and swings 160 mV per side
+at the output after 40 ns at slow and 85 C, and 327 mV at slow and -40 C
+(row startup). The bias reference reads 36.8 uA at -40 C and 49.3 uA at
 85 C in the same runs, so the start-up circuit has left its zero-current
 state, and it also pulls the flat line down while the reference is low, so
 that the oscillator's servo is biased within the 30 ns. After a 10 ms ramp
 the reference reaches 35.1 uA at worst (row bias_slow_ramp, slow and
 -40 C) and the flat generator's Vbe/R current 26.1 uA (row bias_flat_ramp,
-slow and 85 C). The reference loop keeps 91.7 degrees of phase margin, the
-flat loop 85.1 and the oscillator's servo 68.1 degrees at worst, at every
+slow and 85 C). The reference loop keeps 91.2 degrees of phase margin, the
+flat loop 85.4 and the oscillator's servo 68.0 degrees at worst, at every
 corner and temperature.
 
 Lock time is the time from the moment the reference is applied to the end
 of the first input period after which the 3f phase stays within 5 degrees
 of its final mean. The reference is applied 2 ns after the oscillator has
 started from its operating point. Over ten mismatch samples at the typical
-corner, locked at 24.0 GHz, the lock time lies between 0.63 and 1.88 ns
+corner, locked at 24.0 GHz, the lock time lies between 0.50 and 1.50 ns
 (row mismatch_lock_time). The output spectrum and the locked
 transient below come from the lock24 run of the same CI run: the
 third harmonic carries all but a negligible part of the output power, and
@@ -601,8 +600,8 @@ the 3f phase settles within a few input periods.
 Ten mismatch samples with fixed seeds are run at the typical corner, locked
 at 24.0 GHz with code 01 (bench locktime). Matched units are separate
 instances, so each draws its own mismatch. Every sample locked. The lock
-time lies between 0.63 and 1.88 ns against the limit of 10 ns, and the
-second harmonic lies 40.6 to 42.8 dB under the third on each side, against
+time lies between 0.50 and 1.50 ns against the limit of 10 ns, and the
+second harmonic lies 39.3 to 45.3 dB under the third on each side, against
 the stretch row's 30 dB (CI run of Section 4). The 16 GHz tone on each output is common mode, and
 the buffer's centre-tapped coils short it.
 
@@ -615,8 +614,7 @@ switches enhancement on with the reference present, at 1.26 V and at -40 and
 85 C at every corner. The highest collector-emitter voltage over those runs
 is listed below, with the highest base-collector forward bias that the same
 runs printed (CI run of Section 4). The injection pair, which sits on the
-tank, is no longer the highest: its emitter resistor lifts node B by about
-0.13 V.
+tank, is the highest at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -629,41 +627,43 @@ tank, is no longer the highest: its emitter resistor lifts node B by about
      - Run of the highest Vce
    * - tt, -40 C
      - 10
-     - 1.382 V (buffer)
-     - 0.543 V
-     - EN = 1, 24.0 GHz
+     - 1.398 V (injection)
+     - 0.414 V
+     - EN = 1, 23.7 GHz
    * - tt, 85 C
      - 01
-     - 1.346 V (buffer)
-     - 0.404 V
-     - EN switched on, 24.0 GHz
+     - 1.351 V (injection)
+     - 0.340 V
+     - EN = 1, 24.3 GHz
    * - slow, -40 C
      - 01
-     - 1.347 V (push-push)
-     - 0.473 V
+     - 1.374 V (injection)
+     - 0.369 V
      - EN = 1, 24.3 GHz
    * - slow, 85 C
      - 00
-     - 1.331 V (push-push)
-     - 0.316 V
+     - 1.344 V (injection)
+     - 0.297 V
      - EN = 1, 24.3 GHz
    * - fast, -40 C
      - 11
-     - 1.429 V (buffer)
-     - 0.592 V
+     - 1.435 V (injection)
+     - 0.477 V
      - EN = 1, 24.0 GHz
    * - fast, 85 C
      - 11
-     - 1.381 V (buffer)
-     - 0.468 V
+     - 1.360 V (injection)
+     - 0.364 V
      - EN = 1, 23.7 GHz
 
-The row vce_peak (at most 1.5 V) is met with 71 mV to spare, but the
-budget's 1.4 V at 1.26 V is exceeded by 29 mV in the buffer at fast and
--40 C. The base-collector rule of the headroom budget (at most 0.5 V) is
-the row saturation, read by the band bench at every corner and both
-temperature ends. It is missed in the buffer at -40 C (0.593 V at fast,
-0.566 V at typical, 0.532 V at slow) and stands on the list of open items.
+The row vce_peak (at most 1.5 V) is met with 65 mV to spare, but the
+budget's 1.4 V at 1.26 V is exceeded by 35 mV in the injection pair at fast
+and -40 C, because the stronger injection raises the locked tank swing on
+its collectors. That aim stands on the list of open items. The
+base-collector rule of the headroom budget (at most 0.5 V) is the row
+saturation, read by the band bench at every corner and both temperature
+ends. It is met with 0.479 V at worst, in an oscillator unit at fast and
+-40 C while lock is acquired.
 
 10. Layout of the core
 ----------------------
@@ -708,26 +708,26 @@ caught, the first by LVS and the others by the centroid test.
      - LVS
      - Row on the RC-extracted block (worst)
    * - riolt_pushpush
-     - 5121 um2
+     - 8551 um2
      - clean
      - match
-     - unit peak current at 0 dBm, at most 3 mA (1.67 mA, slow)
+     - unit peak current at 0 dBm, at most 3 mA (1.89 mA, fast)
    * - riolt_inject
      - 5630 um2
      - clean
      - match
-     - unit peak current at 0 dBm, at most 3 mA (0.84 mA, fast)
+     - unit peak current at 0 dBm, at most 3 mA (0.80 mA, fast)
    * - riolt_osc
      - 6294 um2
      - clean
      - match
-     - free-running tank swing per side with its servo, at least 50 mV (563 mV, slow, 85 C)
+     - free-running tank swing per side with its servo, at least 50 mV (479.5 mV, tt, 85 C)
    * - riolt_buffer
-     - 21461 um2
+     - 21504 um2
      - clean
      - match
      - output per side into 150 ohm at 23.7 and 24.3 GHz, at least 250 mV
-       (270 mV, slow, -40 C)
+       (258.9 mV, slow, -40 C)
 
 The resistance of the paths that the degeneration and the ground return
 depend on, read from the RC extraction, is below. Each figure holds the
@@ -763,12 +763,14 @@ strap from each unit to its stack is estimated from the geometry (about
 
 ``make rccheck`` (doc/rc_check.py, which writes doc/rc_check.csv) runs
 lock24 at typical, band at slow and 85 C and each block's own bench at slow
-on both extractions of the same layout. Its run on commit 8aaa62d, whose
+on both extractions of the same layout. Its run on commit 5c1a4c1, whose
 circuit and layout are those of the CI run of Section 4, moved every figure
-by less than 3 % except the output amplitude, by -3.25 % at typical (373.3
-to 361.2 mV) and -3.24 % at slow and 85 C (261.7 to 253.2 mV, still over
-250 mV). Part of each move is not wiring: Magic puts about 7.5/w ohm on
-each rppd head, where the kit's model, flagged as extracted, takes off
+by less than 3 % except three: the output amplitude by -3.28 % at typical
+(378.9 to 366.4 mV) and -3.38 % at slow and 85 C (286.7 to 277.0 mV), and
+lock24's phase error by +5.3 % (1.20 to 1.26 degrees). Each block's own
+bench moves by less than 3 %. Part of each amplitude move is not wiring:
+Magic puts about 7.5/w ohm on each rppd head, where the kit's model, flagged
+as extracted, takes off
 4.5/w, so every rppd reads about 6/w ohm higher on RC than on capacitance.
 
 Every row of Section 4 whose bench holds one of these blocks simulates its
@@ -924,9 +926,10 @@ frequency changed, and the model's lock width fell from 7.19 % to 4.85 %.
 12. Not met and not built
 -------------------------
 
-The CI run of Section 4 met every other row of the specification and the
-project and both planted circuit faults, and ended SIGNOFF OPEN. The items
-below are not met or not built. Each stands on the project's list of open
+The CI run of Section 4 met every row of the specification and the project,
+the goal model_agreement and both planted circuit faults, and ended SIGNOFF
+PASS. The items below are aims of the design that are not met, runs outside
+CI that miss, or parts not built. Each stands on the project's list of open
 items (signoff/pending), which CI prints, except where the text says that
 it is only a note.
 
@@ -942,49 +945,44 @@ it is only a note.
        drawn. The top level carries 15 fF a tank side as an estimate of that
        wiring, and bias and trim are simulated on schematic transistors.
      - assembled_core
-   * - Buffer forward bias at -40 C
-     - The buffer's base-collector junction reaches 0.593 V at fast,
-       0.566 V at typical and 0.532 V at slow at -40 C, over the 0.5 V of
-       the headroom rule (band in CI). At 85 C it stays at 0.470 V or less.
-       The buffer's gain spreads with the hbt corner while the output row
-       needs its drive at slow; three attempts are recorded in the design
-       failure notes.
-     - riolt:spec:saturation
-   * - Band edges at -3 dBm at 85 C
-     - One band edge does not lock at -3 dBm at 85 C at typical (23.7 GHz
-       with code 01 at 24.19 GHz) and at fast. Every corner locks both edges
-       at -40 C, and slow locks them at 85 C.
-     - riolt:spec:band_edges_low_power
-   * - Transformer peak at fast
-     - The 16 GHz peak at rest lies at 17.00 GHz at fast against 16.8 GHz,
-       because the injection pair's rest current loads node B. The driven
-       phase, which judges the network in operation, holds at every corner.
-     - riolt:spec:transformer_peak
-   * - Model agreement
-     - The model bench stops at tt, because the 16 GHz network at rest has
-       no -3 dB width inside its sweep, so the model's transformer section
-       cannot be fitted and its lock width is not measured. The transistors
-       lock over 9.69 % at tt.
-     - riolt:goals:model_agreement_pct
-   * - Push-push current
-     - The push-push pair's driven current is still set by its drive (0.30,
-       0.77 and 1.70 mA at -3, 0 and +3 dBm at tt, pairs_driven).
-     - push_push_current
+   * - Lock width at -3 dBm
+     - The lock width at -3 dBm is 7.05 % at typical, 8.76 % at slow and
+       5.63 % at fast at 27 C, and was 6.11 % at typical and 5.63 % at fast
+       at 85 C before the last change to the oscillator's base coupling,
+       against 7.2 %. Both band edges still lock at -3 dBm at every corner
+       and temperature end.
+     - lock_width_low_power
+   * - Growth of the lock width
+     - The lock width grows 1.62 times from -3 to 0 dBm at typical (1.57 at
+       slow, 1.72 at fast) against 1.25, because the pairs switch only
+       partly at -3 dBm.
+     - lock_growth
+   * - Model at slow and away from 0 dBm
+     - The model's lock width at 0 dBm is 15.7 % wide of the transistors'
+       at slow (11.0 % at typical, 4.9 % at fast), and 0.7 to 2.7 times the
+       transistors' at -3 and +3 dBm.
+     - model_corners
    * - Output spread
-     - The free-running output spreads about 2.3 : 1 from slow at -40 C to
-       fast at 85 C, code by code, against about 1.3 : 1.
+     - The free-running output spreads 2.3 to 2.5 : 1 from slow at -40 C
+       to fast at 85 C, code by code, against about 1.3 : 1.
      - output_spread
+   * - Output and Vce margins
+     - The output meets 250 mV with 284.5 mV at worst but not the aim of
+       300 mV, and Vce meets 1.5 V with 1.435 V but not the 1.4 V of the
+       headroom budget.
+     - output_margin, vce_margin
    * - RC against capacitance
-     - make rccheck moves the output amplitude by -3.25 % at typical and
-       -3.24 % at slow and 85 C, against 3 %. Every other figure moves by
+     - make rccheck moves the output amplitude by -3.28 % at typical and
+       -3.38 % at slow and 85 C, and lock24's phase error by +5.3 % (1.20
+       to 1.26 degrees), against 3 %. Every block bench's figure moves by
        less than 3 %.
      - rc_check
-   * - Lock width at -3 dBm, crossings
-     - make lockpower and make crossings were not run on this circuit, so
-       the lock width at -3 dBm of at least 7.2 % at every corner, its
-       growth to 0 dBm, the band-edge mismatch at slow and fast and the
-       crossings are not shown. Their tables are from earlier circuits.
-     - lock_power, crossings
+   * - Saturation at two crossings
+     - make crossings reads 0.539 V of base-collector forward bias in an
+       oscillator unit at fast process, 1.14 V and -40 C, and 0.506 V in
+       the buffer with res and cap at wcs and hbt at bcs at -40 C, against
+       0.5 V. Every crossing locks the band and both edges at -3 dBm.
+     - crossing_saturation
    * - Model of the buffer
      - The model's output is the tank voltage. The buffer's gain and its
        output harmonics are not modelled.

@@ -240,9 +240,9 @@ Section 3 lists the repairs that were made at the same time.
        steps are about 3 % and L_T is re-centred (doc/failures.rst,
        section 10).
      - Rows lock_band and band_edges_low_power (bench band) at every corner
-       and both temperature ends. Mismatch at the band edges is a target of
-       make crossings (crossings/riolt_edges_mismatch.toml), not run on
-       this circuit yet.
+       and both temperature ends, met in CI with the first code tried. Mismatch
+       at the band edges is a target of make crossings
+       (crossings/riolt_edges_mismatch.toml, doc/crossings.csv).
    * - 19
      - The oscillator's strength and the injection moved apart over the
        corners: free-running output 136 to 168 mV at slow against 484 to
@@ -258,23 +258,24 @@ Section 3 lists the repairs that were made at the same time.
        moves from 0.68 to 0.90 to 1.23 mA and the push-push pair's from 0.90
        to 1.11 to 1.41 mA over -3, 0 and +3 dBm at typical.
      - Bench pairs_driven at every corner prints each pair's current and
-       injection at -3, 0 and +3 dBm. The lock width at -3, 0 and +3 dBm at
-       every corner is a target of make lockpower, not run on this circuit
-       yet.
+       injection at -3, 0 and +3 dBm. make lockpower gives the lock width at
+       -3, 0 and +3 dBm at every corner (doc/lock_power.csv).
    * - 20
      - The output row and the stress rule contradict under a PTAT current:
        250 mV needs about 0.18 V of collector swing at slow and -40 C, and
        1.4 V of Vce allows about 0.24 V at fast and 85 C, a spread of
        1.34 : 1 against the reference's 1.92 : 1.
      - serious
-     - The oscillator's current is flat and servo-held, and the buffer takes
-       half its current from the flat line and half from the PTAT line.
-       What remains of the spread comes from process (about 1.6 : 1 over
-       the band runs), so this stands open.
-     - Rows output_amplitude, saturation and vce_peak at every corner and
-       both temperature ends. Rows osc_swing and buffer_output of
-       signoff/riolt_core.toml at -40 and 85 C. Open items on the pending
-       list.
+     - The oscillator's current is flat and servo-held. The buffer takes
+       400 uA of its replica from the flat line and 1000 uA from the PTAT
+       line and drives a collector load of about 42 ohm, so it needs less
+       swing for the same output (doc/failures.rst, 10.16). What remains of
+       the spread comes from process (2.3 to 2.5 : 1 in the free-running
+       output), so the spread stands open, while the rows hold.
+     - Rows output_amplitude (284.5 mV at worst), saturation (0.479 V) and
+       vce_peak (1.435 V) at every corner and both temperature ends. Rows
+       osc_swing and buffer_output of signoff/riolt_core.toml at -40 and
+       85 C. The spread and the 1.4 V budget stand on the pending list.
    * - 21
      - A mirror sets only a pair's rest current. A driven exponential pair's
        third harmonic rises about 460 times from -3 to +3 dBm, and its
@@ -292,8 +293,13 @@ Section 3 lists the repairs that were made at the same time.
        the growth first allowed, below the 2.6 % that a code 1.35 % from
        24.0 GHz needs at the far edge.
      - serious
-     - The band edges lock at -3 dBm with the band's code.
-     - Row band_edges_low_power (bench band).
+     - The band edges lock at -3 dBm with the band's code. Both pairs'
+       driven currents are set by bypassed emitter resistors, and the lock
+       width at -3 dBm is 7.05 % at typical, 8.76 % at slow and 5.63 % at
+       fast, with a growth of 1.57 to 1.72 times to 0 dBm.
+     - Row band_edges_low_power (bench band), met at every corner and
+       temperature end. The lock width at -3 dBm and its growth are make
+       lockpower's (doc/lock_power.csv) and stand on the pending list.
    * - 23
      - The band at both temperature ends of three corners with four
        free-running runs a point, edge rows and mismatch in CI came to 148 to
@@ -309,8 +315,8 @@ Section 3 lists the repairs that were made at the same time.
      - serious
      - Row saturation holds at every corner and both temperature ends, read
        from the band runs.
-     - Row saturation (bench band). It stands open in the buffer at -40 C,
-       on the pending list.
+     - Row saturation (bench band), met with 0.479 V at worst (fast,
+       -40 C, an oscillator unit while lock is acquired).
 
 3. Repairs made with the review before drawing
 ----------------------------------------------

@@ -698,3 +698,22 @@ drawn blocks, unless a note says schematic.
    goal of 15 %, on the circuit before 10.13 (model bench, tt). At EN = 0
    the two agree within 13 % (2.19 % against 2.50 %), so the model
    overstates what the enhancement adds near the lock edges.
+
+10.18 Oscillator saturation while lock is acquired
+   With the buffer mended (10.16) and the stronger injection (10.13), the
+   highest base-collector forward bias moved to an oscillator unit, 0.507 V
+   at fast and -40 C (signoff run of commit 6b01f9e), 2 to 2.5 ns after the
+   reference arrives, when the tank overshoots its settled swing. The
+   base coupling was lowered from 40 fF to 37 fF, which gives 0.479 V there.
+   At 34 fF the forward bias fell to 0.454 V, but the core swung only
+   42 mV 30 ns after the supply ramp at slow, 1.14 V and 85 C against
+   100 mV (startup); at 37 fF it swings 160 mV.
+
+10.19 Saturation at the crossings
+   make crossings on commit 5c1a4c1 found base-collector forward bias of
+   0.539 V in an oscillator unit at fast process, 1.14 V and -40 C, where
+   the lower supply brings the tank's collectors down while the overshoot
+   of lock acquisition lifts the bases, and 0.506 V in the buffer with res
+   and cap at wcs and hbt at bcs at 1.2 V and -40 C, where the buffer's gain
+   is high and its load resistance low. The corners of CI hold 0.479 V at
+   most. It stands on the pending list with those figures.

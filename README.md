@@ -28,7 +28,7 @@ the lock range against input power (section 5).
                 +-------v--------+  node A      +------v---------+  I(3f)   +-----------------+        +------------------+
       EN ------>| riolt_pushpush |---L_D   L_S--| riolt_inject   |--------->| riolt_osc       |------->| riolt_buffer     |--> OUTP/OUTN
                 | Q1/Q2, C_A     |     )(       | Q3/Q4, C_B     |  tank    | Q5/Q6 on L_T    |        | Q7/Q8, L_O,      |    24 GHz,
-                | class C        |   16 GHz  node B               |          | riolt_trim      |<-TRIM  | series C + L_M   |    150 ohm
+                | R_E 150 ohm    |   16 GHz  node B               |          | riolt_trim      |<-TRIM  | series C + L_M   |    150 ohm
                 +----------------+              +----------------+          +-----------------+        +------------------+    per side
                         ^                              ^                            ^                           ^
                 +-------+------------------------------+----------------------------+---------------------------+--+
@@ -58,41 +58,41 @@ their extracted netlists (Magic, capacitance only, marked C). The bias
 block and the trim stay on schematic transistors, and the wiring between
 blocks is the top level's estimate, so the sign-off tool calls each row
 "met on the schematic". Every figure in this section comes from the CI run
-of commit 2d41ef9 (`.ci/run` on a clean clone with an empty HOME,
-2026-12-21), in which `signoff run signoff/riolt.toml` ended SIGNOFF OPEN
-and `signoff run signoff/riolt_core.toml` ended SIGNOFF PASS. The Margin column
+of commit ac6fefb (`.ci/run` on a clean clone with an empty HOME,
+2026-12-21), in which `signoff run signoff/riolt.toml` and `signoff run
+signoff/riolt_core.toml` both ended SIGNOFF PASS. The Margin column
 gives the worst figure against its limit, with the distance as a share of
 the limit.
 
 | Row | Limit | Worst | Margin | Where | Status |
 |---|---|---|---|---|---|
-| lock_typical: phase error p-p at 24.0 GHz | at most 10 deg | 1.44 deg | 8.56 deg (86 %) | tt | met, C |
+| lock_typical: phase error p-p at 24.0 GHz | at most 10 deg | 1.20 deg | 8.80 deg (88 %) | tt | met, C |
 | lock_band: unlocked points of 23.7 to 24.3 GHz, one code a corner and temperature | 0 | 0 | met at all six points | every corner, -40 and 85 C | met, C |
-| lock_width: enhancement on, nominal code | at least 7 % | 9.69 % | 2.69 % (38 %) | tt | met, C |
-| enhancement_ratio: width off over on | at most 0.667 | 0.258 | 0.41 (61 %) | tt | met, C |
-| fundamental_rejection: P(3f) - P(f) per side | at least 20 dB | 41.1 dB | 21.1 dB | slow, -40 C | met, C |
-| output_amplitude: 3f per side into 150 ohm | at least 250 mV | 261.7 mV | 11.7 mV (4.7 %) | slow, 85 C | met, C |
-| startup: free-running output per side 30 ns after a 10 ns ramp | at least 100 mV | 236.0 mV | 136 mV (136 %) | slow, 1.14 V, 85 C | met, C |
-| mismatch_lock_time: 10 fixed-seed samples | at most 10 ns | 1.875 ns | 8.1 ns (81 %) | tt, sample 8 | met, C |
-| supply_power: locked at 24.0 GHz, 1.2 V, 27 C | at most 30 mW | 11.16 mW | 18.8 mW (63 %) | tt | met, C |
-| vce_peak: any npn13G2 at 1.26 V | at most 1.5 V | 1.429 V | 71 mV (4.7 %) | fast, -40 C | met, C |
-| hrr2_mismatch (stretch): P(3f) - P(2f) per side | at least 30 dB | 40.6 dB | 10.6 dB | tt, sample 1 | met, C |
+| lock_width: enhancement on, nominal code | at least 7 % | 11.42 % | 4.42 % (63 %) | tt | met, C |
+| enhancement_ratio: width off over on | at most 0.667 | 0.219 | 0.45 (67 %) | tt | met, C |
+| fundamental_rejection: P(3f) - P(f) per side | at least 20 dB | 43.7 dB | 23.7 dB | slow, -40 C | met, C |
+| output_amplitude: 3f per side into 150 ohm | at least 250 mV | 284.5 mV | 34.5 mV (14 %) | slow, -40 C | met, C |
+| startup: free-running output per side 30 ns after a 10 ns ramp | at least 100 mV | 159.8 mV | 59.8 mV (60 %) | slow, 1.14 V, 85 C | met, C |
+| mismatch_lock_time: 10 fixed-seed samples | at most 10 ns | 1.5 ns | 8.5 ns (85 %) | tt, sample 1 | met, C |
+| supply_power: locked at 24.0 GHz, 1.2 V, 27 C | at most 30 mW | 14.77 mW | 15.2 mW (51 %) | tt | met, C |
+| vce_peak: any npn13G2 at 1.26 V | at most 1.5 V | 1.435 V | 65 mV (4.3 %) | fast, -40 C | met, C |
+| hrr2_mismatch (stretch): P(3f) - P(2f) per side | at least 30 dB | 39.3 dB | 9.3 dB | tt, sample 4 | met, C |
 | bias_slow_ramp: reference after a 10 ms ramp | at least 30 uA | 35.1 uA | 5.1 uA (17 %) | slow, -40 C | met, schematic |
-| bias_phase_margin: reference loop | at least 60 deg | 91.7 deg | 31.7 deg (53 %) | fast, -40 C | met, schematic |
-| model_lock_width (stretch), goal model_agreement: within 15 % of lock_width | 15 % | not measured | the model bench stops | tt | open, see below |
-| transformer_peak: A to B transfer peak at rest | 15.2 to 16.8 GHz | 17.00 GHz | missed by 0.20 GHz | fast (15.77 slow, 16.34 tt) | open, C |
-| transformer_phase: against v(B) = -v(A) at 16 GHz | within 30 deg | -10.3 deg | 19.7 deg | slow | met, C |
-| transformer_modes: distance from 8, 24, 32 GHz | at least 10 % | 24.5 % | 14.5 % | fast | met, C |
-| transformer_driven_phase: 2f at B against -2f at A, both pairs at 0 dBm | within 30 deg | -5.0 deg | 25.0 deg | slow | met, C |
-| pairs_peak_current: unit driven at 0 dBm | at most 3 mA | 1.14 mA | 1.86 mA (62 %) | slow | met, C |
-| pairs_enhancement: 3f injection current on over off | at least 1.6 | 2.24 | 0.64 (40 %) | fast | met, C |
-| saturation: base-collector forward bias, band runs of one code | at most 0.5 V | 0.593 V | missed by 93 mV | fast, -40 C (0.566 tt and 0.532 slow at -40 C; at most 0.470 at 85 C) | open, C |
-| band_edges_low_power: 23.7 and 24.3 GHz at -3 dBm, band's code | 0 | 1 | missed by 1 point | tt and fast, 85 C (0 at the other four points) | open, C |
+| bias_phase_margin: reference loop | at least 60 deg | 91.2 deg | 31.2 deg (52 %) | tt, -40 C | met, schematic |
+| model_lock_width (stretch), goal model_agreement: within 15 % of lock_width | 15 % | 12.67 %, 11.0 % apart | 4.0 % | tt | met, C |
+| transformer_peak: A to B transfer peak at rest | 15.2 to 16.8 GHz | 15.47 and 16.49 GHz | 0.27 and 0.31 GHz | slow and fast (15.95 tt) | met, C |
+| transformer_phase: against v(B) = -v(A) at 16 GHz | within 30 deg | -12.7 deg | 17.3 deg | slow | met, C |
+| transformer_modes: distance from 8, 24, 32 GHz | at least 10 % | 31.1 % | 21.1 % | slow | met, C |
+| transformer_driven_phase: 2f at B against -2f at A, both pairs at 0 dBm | within 30 deg | -5.4 deg | 24.6 deg | fast | met, C |
+| pairs_peak_current: unit driven at 0 dBm | at most 3 mA | 1.29 mA | 1.71 mA (57 %) | fast | met, C |
+| pairs_enhancement: 3f injection current on over off | at least 1.6 | 3.46 | 1.86 (116 %) | fast | met, C |
+| saturation: base-collector forward bias, band runs of one code | at most 0.5 V | 0.479 V | 21 mV (4.2 %) | fast, -40 C, oscillator unit while lock is acquired | met, C |
+| band_edges_low_power: 23.7 and 24.3 GHz at -3 dBm, band's code | 0 | 0 | met at all six points | every corner, -40 and 85 C | met, C |
 | trim_q: switched trim capacitance at 24 GHz | at least 30 | 43.5 | 13.5 (45 %) | slow | met, schematic |
-| bias_headroom: supply less highest bias node | at least 0.15 V | 0.198 V | 48 mV (32 %) | slow, -40 C | met, C |
-| bias_flat_phase_margin: flat current loop | at least 60 deg | 85.1 deg | 25.1 deg (42 %) | fast, 85 C | met, schematic |
+| bias_headroom: supply less highest bias node | at least 0.15 V | 0.161 V | 11 mV (7 %) | slow, -40 C | met, C |
+| bias_flat_phase_margin: flat current loop | at least 60 deg | 85.4 deg | 25.4 deg (42 %) | fast, 85 C | met, schematic |
 | bias_flat_ramp: flat generator's Vbe/R current after a 10 ms ramp | at least 20 uA | 26.1 uA | 6.1 uA (30 %) | slow, 85 C | met, schematic |
-| servo_phase_margin: oscillator current servo at rest | at least 60 deg | 68.1 deg | 8.1 deg (13 %) | fast, -40 C | met, C |
+| servo_phase_margin: oscillator current servo at rest | at least 60 deg | 68.0 deg | 8.0 deg (13 %) | fast, -40 C | met, C |
 | servo_slow_ramp: servo error after a 10 ms ramp | at most 10 % | 5.1 % | 4.9 % | fast, 85 C | met, C |
 | bias_ring: reference ring after a supply step | at most 1 % | 0 % | 1 % | every corner | met, schematic |
 
@@ -105,32 +105,33 @@ frequencies of the same run are in the next table.
 
 | Corner | 00 | 01 | 10 | 11 | Code used | Offset from 24.0 GHz | Unlocked at 0 dBm | Edges unlocked at -3 dBm |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.2 V, -40 C | 25.16 | 24.48 | 23.77 | 23.18 GHz | 10 | -0.96 % | 0 | 0 |
-| tt, 1.2 V, 85 C | 24.88 | 24.19 | 23.53 | 22.94 GHz | 01 | +0.78 % | 0 | 1 (23.7 GHz) |
-| slow, 1.14 V, -40 C | 24.37 | 23.65 | 22.95 | 22.32 GHz | 01 | -1.48 % | 0 | 0 |
-| slow, 1.14 V, 85 C | 24.14 | 23.38 | 22.69 | 22.07 GHz | 00 | +0.59 % | 0 | 0 |
-| fast, 1.26 V, -40 C | 26.06 | 25.31 | 24.70 | 24.04 GHz | 11 | +0.15 % | 0 | 0 |
-| fast, 1.26 V, 85 C | 25.71 | 25.08 | 24.44 | 23.88 GHz | 11 | -0.52 % | 0 | 1 (24.3 GHz) |
+| tt, 1.2 V, -40 C | 25.24 | 24.56 | 23.84 | 23.25 GHz | 10 | -0.65 % | 0 | 0 |
+| tt, 1.2 V, 85 C | 24.91 | 24.22 | 23.56 | 22.96 GHz | 01 | +0.89 % | 0 | 0 |
+| slow, 1.14 V, -40 C | 24.47 | 23.72 | 23.02 | 22.39 GHz | 01 | -1.15 % | 0 | 0 |
+| slow, 1.14 V, 85 C | 24.18 | 23.43 | 22.73 | 22.10 GHz | 00 | +0.75 % | 0 | 0 |
+| fast, 1.26 V, -40 C | 26.13 | 25.40 | 24.77 | 24.11 GHz | 11 | +0.45 % | 0 | 0 |
+| fast, 1.26 V, 85 C | 25.72 | 25.09 | 24.45 | 23.88 GHz | 11 | -0.49 % | 0 | 0 |
 
 Every point of the grid locks at every corner and both temperature ends,
-and both band edges lock at -3 dBm except one at 85 C at typical and fast,
-where the injection of the class C pair weakens as VT rises. The lockrange
-bench gives a lock from 23.13 to 25.48 GHz at typical with enhancement
-on and from 24.00 to 24.61 GHz with it off (same run). The base-collector
-forward bias of the buffer at -40 C is over the 0.5 V rule at every
-process, because the buffer's gain spreads with the hbt corner while the
-output row needs its drive at slow (doc/failures.rst, 10.9).
+and both band edges lock at -3 dBm there, with the first code tried. The
+lockrange bench gives a lock from 22.95 to 25.73 GHz at typical with
+enhancement on and from 24.02 to 24.63 GHz with it off (same run). The
+highest base-collector forward bias, 0.479 V, comes in an oscillator unit
+2 to 2.5 ns after the reference arrives at fast and -40 C, when the tank
+overshoots its settled swing while lock is acquired. The lock width at
+-3 dBm and its growth to 0 dBm miss the architecture's targets (section 5).
 
 The design behind these figures (doc/failures.rst, section 10): the
 oscillator's and buffer's replicas take a flat current (a Vbe/R current
-added to a copy of the delta-Vbe current), a servo holds the oscillator's
-average current at a ratio of it, the injection pair is driven fully through
-150 fF with a 150 ohm emitter resistor bypassed at 16 GHz that sets its
-driven current, its rest current comes from the PTAT line so that it holds
-at 85 C, and the trim steps are about 3 %. The push-push pair is still set
-by its drive. The model bench stops at tt, because the 16 GHz network at
-rest, loaded by the injection pair's rest current, has no -3 dB width inside
-the bench's sweep, so the goal model_agreement is not measured.
+added to a copy of the delta-Vbe current), the buffer adds a PTAT share, a
+servo holds the oscillator's average current at a ratio of the flat current,
+and each pair's driven current is set from a PTAT rest current by an
+emitter resistor bypassed at 8 and 16 GHz (150 ohm under the push-push
+pair's joined unit resistors, 100 ohm at the cold end of L_S for the
+injection pair, which is driven fully through 150 fF). The buffer drives the
+output through L_M of 620 pH, so its collector sees about 42 ohm and needs
+less swing for the same output, the oscillator's base coupling is 37 fF, and
+the trim steps are about 3 %.
 
 The four drawn blocks pass DRC with no error and match their schematics in
 LVS, and each block's own row runs on Magic's RC extraction at -40 and 85 C
@@ -139,10 +140,10 @@ at each corner, so the wire resistance is in those figures
 
 | Block | Row | Limit | Worst, RC extraction | Area |
 |---|---|---|---|---|
-| riolt_pushpush | pushpush_peak_current: unit peak at 0 dBm | at most 3 mA | 1.67 mA, slow | 5121 um2 |
-| riolt_inject | inject_peak_current: unit peak at 0 dBm | at most 3 mA | 0.84 mA, fast | 5630 um2 |
-| riolt_osc | osc_swing: free-running tank swing per side, with its servo | at least 50 mV | 563 mV, slow, 85 C | 6294 um2 |
-| riolt_buffer | buffer_output: per side into 150 ohm at 23.7 and 24.3 GHz | at least 250 mV | 270.0 mV, slow, -40 C | 21461 um2 |
+| riolt_pushpush | pushpush_peak_current: unit peak at 0 dBm | at most 3 mA | 1.89 mA, fast | 8551 um2 |
+| riolt_inject | inject_peak_current: unit peak at 0 dBm | at most 3 mA | 0.80 mA, fast | 5630 um2 |
+| riolt_osc | osc_swing: free-running tank swing per side, with its servo | at least 50 mV | 479.5 mV, tt, 85 C | 6294 um2 |
+| riolt_buffer | buffer_output: per side into 150 ohm at 23.7 and 24.3 GHz | at least 250 mV | 258.9 mV, slow, -40 C | 21504 um2 |
 
 Each block is simulated alone there, with the coils and the bias that it
 needs on schematic, at the drawn core's three corners (tt; ss at 1.14 V;
@@ -153,32 +154,32 @@ place (both by the centroid test).
 
 `make rccheck` (outside CI) runs lock24 at typical, band at slow and 85 C
 and each block's own bench at slow on both extractions of the same layout
-and writes doc/rc_check.csv. Its run on commit 8aaa62d, whose circuit and
+and writes doc/rc_check.csv. Its run on commit 5c1a4c1, whose circuit and
 layout are those of the CI run above, moved every figure by less than 3 %
-except two, which stand on the pending list as rc_check.
+except three, which stand on the pending list as rc_check.
 
 | Bench | Figure | Capacitance only | RC | Move |
 |---|---|---|---|---|
-| lock24, tt | amplitude | 373.3 mV | 361.2 mV | -3.25 % |
-| band, slow, 85 C | amplitude | 261.7 mV | 253.2 mV | -3.24 % |
+| lock24, tt | amplitude | 378.9 mV | 366.4 mV | -3.28 % |
+| lock24, tt | phase error p-p | 1.20 deg | 1.26 deg | +5.3 % |
+| band, slow, 85 C | amplitude | 286.7 mV | 277.0 mV | -3.38 % |
 
-Part of each move is not wiring: Magic puts about 7.5/w ohm (w in um) on
-each rppd head, where the kit's model, flagged as extracted, takes off
-4.5/w, so every rppd reads about 6/w ohm higher on RC than on capacitance,
-and the buffer's 40 ohm emitter resistors feel it. `make crossings` and
-`make lockpower` (outside CI) were not run on this circuit. Their tables
-(doc/crossings.csv, doc/lock_power.csv) are from the circuits named in
-sections 5 and 6, and each stands on the pending list.
+Part of each amplitude move is not wiring: Magic puts about 7.5/w ohm (w in
+um) on each rppd head, where the kit's model, flagged as extracted, takes off
+4.5/w, so every rppd reads about 6/w ohm higher on RC than on capacitance.
+Each block's own bench moves by less than 3 % (at most -2.5 %, core_inject's
+3f current), so the amplitude's move comes from the blocks together. The
+phase error is a small figure, and its move is 0.06 degrees. `make
+crossings` and `make lockpower` (outside CI) were run on this circuit
+(sections 5 and 6).
 
 The project's own list of open items, `signoff/pending`, which CI prints,
-holds eleven rows: assembled_core (the bias, the trim and the wiring between
-blocks are not drawn), saturation, band_edges_low_power and
-transformer_peak with their figures above, the goal model_agreement (not
-measured), push_push_current (the push-push pair is still set by its drive),
-output_spread (about 2.3 : 1 against about 1.3 : 1), rc_check (two
-amplitudes move by 3.2 % on RC extraction), lock_power and crossings,
-which were not run on this circuit, and cpu_budget (section 8). The datasheet,
-section 12, describes each.
+holds rows that no sign-off check judges: assembled_core (the bias, the
+trim and the wiring between blocks are not drawn), lock_width_low_power and
+lock_growth (section 5), model_corners (the model at slow and away from
+0 dBm), output_spread (2.3 to 2.5 : 1 against about 1.3 : 1), output_margin
+and vce_margin (the aims of 300 mV and 1.4 V), rc_check (above) and
+crossing_saturation (section 6). The datasheet, section 12, describes each.
 
 ## 4. Layout
 
@@ -290,33 +291,29 @@ lock width from 7.19 % to 4.85 % (`signoff sim` at tt, on commit f114a37).
 ## 6. Crossings
 
 `make crossings` runs each block's shortest bench and the band bench, which
-holds the saturation row, at the crossings of the ranges
-(`crossings/riolt_crossings.toml`, outside CI) and writes `doc/crossings.csv`.
-Its last run (commit 53a4a2b, 2026-12-21, extracted HBT blocks as first
-drawn, before the ground plane, with bias and trim on schematic transistors,
-30 minutes on 8 cores and 171 CPU minutes) found the misses below, on a
-circuit that has since been replaced. It has not been run on the present
-circuit, so the whole target stands on the pending list as crossings. The
-target now also runs the band edges at -3 dBm at every crossing and the
-band edges in five mismatch samples at slow and fast, each sample on its own
-code (crossings/riolt_edges_mismatch.toml).
+holds the saturation row and the band edges at -3 dBm, at the crossings of
+the ranges (`crossings/riolt_crossings.toml`, outside CI), runs the band
+edges in five mismatch samples at slow and fast, each sample on its own code
+(`crossings/riolt_edges_mismatch.toml`), and writes `doc/crossings.csv`.
+Its run on commit 5c1a4c1 (2026-12-21, extracted HBT blocks, capacitance
+only, bias and trim on schematic transistors) locked every band point and
+both band edges at -3 dBm at every crossing and both temperature ends, and
+both band edges at 0 and -3 dBm in all ten mismatch samples. It missed the
+rows below, which stand on the pending list as crossing_saturation.
 
-| Crossing | Bench | Row | Limit | Figure, previous circuit |
+| Crossing | Bench | Row | Limit | Figure |
 |---|---|---|---|---|
-| slow process, 1.14 V, 85 C | band | lock_band | 0 unlocked points | 3 (24.1 to 24.3 GHz; code 00 free-runs at 23.73 GHz) |
-| slow process, 1.14 V, 85 C | band | output_amplitude | at least 250 mV | 112 mV, at an unlocked point |
-| typical, 1.14 V, -40 C | band | saturation | at most 0.5 V | 0.517 V, buffer |
-| fast process, 1.14 V, -40 C | band | saturation | at most 0.5 V | 0.595 V, buffer |
-| fast process, 1.26 V, -40 C | band | saturation | at most 0.5 V | 0.547 V, buffer |
-| res and cap at wcs, hbt at bcs, 1.2 V, 27 C | band | saturation | at most 0.5 V | 0.519 V, buffer |
+| fast process, 1.14 V, -40 C | band | saturation | at most 0.5 V | 0.539 V, oscillator unit while lock is acquired |
+| res and cap at wcs, hbt at bcs, 1.2 V, -40 C | band | saturation | at most 0.5 V | 0.506 V, buffer |
 
-Every other row that those benches hold was met at every crossing, on the
-extracted HBT blocks with bias and trim on schematic transistors. The bias
-benches run at -40 and 85 C at every crossing, as their rows ask, so the
-table lists both temperatures for them. The design bench osc_free and the
-drawn core's buffer_drive printed their figures with no row of their own
-there: the free-running tank swing was 110 mV at least (typical, 1.14 V,
--40 C) and the buffer's output 296 mV at least (slow process, 1.14 V, 85 C).
+Every other row that those benches hold was met at every crossing. The
+forward bias was 0.485 V at most at the other crossings (typical, 1.14 V,
+-40 C). The design bench osc_free stopped at every crossing in that run,
+because it read the oscillator's emitter node by its old internal name; it
+was mended and run again alone on commit ac31f32, and its figures replaced
+its rows: the free-running tank swing was 82 mV at least (slow process,
+1.14 V, 85 C). The drawn core's buffer_drive gave 283.6 mV at least (slow
+process, 1.14 V, 85 C), with no row of its own there.
 
 ## 7. Set-up
 
