@@ -280,8 +280,9 @@ named.
 7. Crossings
 ------------
 
-The notes below come from ``make crossings`` on the extracted blocks. Both
-cases stand on the pending list.
+The notes below come from ``make crossings`` on the blocks as first drawn.
+Both cases stood on the pending list. The band at slow and 85 C was mended in
+section 10 (10.6), and the saturation at the crossings is 10.19.
 
 7.1 Trim range short at slow and 85 C
    At slow process, 1.14 V and 85 C code 00 free-runs at 23.73 GHz, 1.1 %
@@ -593,8 +594,8 @@ drawn blocks, unless a note says schematic.
    The buffer's collector swing spreads about 1.6 : 1 from slow to fast
    with its current and the tank's swing held, because of the hbt corner's
    gain, and the base-collector forward bias and the output row pull the
-   buffer's drive in opposite directions. The row stands on the pending
-   list with its figure.
+   buffer's drive in opposite directions. The row stood on the pending
+   list until 10.16 and 10.18.
 
 10.10 Band edges at -3 dBm at 85 C
    The injection replica on the PTAT line sets how strongly the hot
@@ -603,7 +604,8 @@ drawn blocks, unless a note says schematic.
    second code tried at typical and 85 C stopped with 'timestep too small'
    in the buffer. At 115 uA, with L_T at 236 pH, slow locks both edges at
    85 C and no run stops, while typical and fast still lose one edge there
-   (CI run of commit 2d41ef9). The row stands on the pending list.
+   (CI run of commit 2d41ef9). The row stood on the pending list until the
+   pairs were set from their replicas (10.13, 10.15).
 
 10.11 The 16 GHz network at rest
    The injection pair's rest current, which its bypassed emitter resistor
@@ -614,7 +616,8 @@ drawn blocks, unless a note says schematic.
    36 GHz, so the model's lock width is not measured. C_B was raised from
    41 to 54 fF and C_A from 44 to 50 fF, the most its drawing allows (10.5).
    The driven phase at B, which judges the network in operation, holds at
-   every corner (-5.0 to -3.0 degrees). Both stand on the pending list.
+   every corner (-5.0 to -3.0 degrees). Both stood on the pending list until
+   10.15 and 10.17.
 
 10.12 Start-up fault read as a crash
    With the flat loop's figure taken against an operating point of the

@@ -342,58 +342,58 @@ stands on the pending list, `signoff/pending`, which the check prints first.
 ## 8. Runs and CPU time
 
 Runs are counted, never timed, so the CI budget follows from this table. The
-run counts are those of the CI run of section 3 (commit 2d41ef9), read from
-the decks that it left. The CPU time of a run was measured once, by `make
+run counts are those of the CI run of section 3 (commit ac6fefb), read from
+the decks that it left. The CPU time of a run was measured by `make
 cputable` (doc/cpu_table.py, which writes doc/cpu_table.csv) on 2026-12-21,
-on the sources of commit 8aaa62d, whose circuit and layout are those of the
+on the sources of commit f9b532a, whose circuit and layout are those of the
 CI run, with extracted blocks, at the corner the file names for each bench.
-A run of a command bench is one of its ngspice decks; most of the model
-bench's runs are of the model itself. The band bench tries a second code
-where a point does not lock, which added 11 runs at 85 C at typical and
-fast.
+lock24, band, lockrange, startup and locktime were measured again alone on
+an idle machine, because their first runs shared the machine with `make
+crossings`, which raised the CPU time of a run of band by 1.46 times
+(54.6 s against 37.3 s) and of lock24 by 1.38 times (57.6 s against
+41.6 s), while lockrange, startup and locktime read within 2 % or lower
+then. A run of a command bench is one of its
+ngspice decks; most of the model bench's runs are of the model itself. The
+band bench tries a second code only where a point does not lock, which it
+did not need in the CI run.
 
 | Bench | Where in CI | ngspice runs in CI | CPU a run (s) | Estimated CPU in CI (min) |
 |---|---|---|---|---|
-| lock24 | tt | 1 | 38.1 | 0.6 |
-| band | every corner, -40 and 85 C | 78 | 35.6 | 46.3 |
-| lockrange | tt | 33 | 31.0 | 17.1 |
-| startup | slow at -40 and 85 C | 2 | 97.9 | 3.3 |
-| locktime | tt, 10 samples | 10 | 51.3 | 8.6 |
-| stress | every corner at 1.26 V, -40 and 85 C | 48 | 24.0 | 19.2 |
+| lock24 | tt | 1 | 41.6 | 0.7 |
+| band | every corner, -40 and 85 C | 60 | 37.3 | 37.3 |
+| lockrange | tt | 33 | 39.2 | 21.6 |
+| startup | slow at -40 and 85 C | 2 | 121.0 | 4.0 |
+| locktime | tt, 10 samples | 10 | 91.1 | 15.2 |
+| stress | every corner at 1.26 V, -40 and 85 C | 48 | 25.2 | 20.2 |
 | xfmr_ac | every corner | 3 | 4.2 | 0.2 |
-| pairs_driven | every corner | 3 | 84.4 | 4.2 |
-| trim_q | every corner | 3 | 1.4 | 0.1 |
-| bias_dc | slow at -40 and 85 C | 2 | 2.0 | 0.1 |
-| bias_ramp | every corner at -40 and 85 C | 6 | 4.2 | 0.4 |
-| bias_loop | every corner at -40 and 85 C | 6 | 1.4 | 0.1 |
-| bias_step | every corner | 3 | 2.8 | 0.1 |
-| servo_loop | every corner at -40 and 85 C | 6 | 1.9 | 0.2 |
-| servo_ramp | every corner at -40 and 85 C | 6 | 6.2 | 0.6 |
-| model | tt | 59 | 4.1 | 4.0 |
-| fault bias_startup_gate (bias_ramp) | every corner at -40 and 85 C | 6 | 4.2 | 0.4 |
+| pairs_driven | every corner | 3 | 101.4 | 5.1 |
+| trim_q | every corner | 3 | 1.5 | 0.1 |
+| bias_dc | slow at -40 and 85 C | 2 | 2.2 | 0.1 |
+| bias_ramp | every corner at -40 and 85 C | 6 | 4.8 | 0.5 |
+| bias_loop | every corner at -40 and 85 C | 6 | 1.3 | 0.1 |
+| bias_step | every corner | 3 | 3.3 | 0.2 |
+| servo_loop | every corner at -40 and 85 C | 6 | 2.5 | 0.2 |
+| servo_ramp | every corner at -40 and 85 C | 6 | 7.1 | 0.7 |
+| model | tt | 92 | 2.7 | 4.1 |
+| fault bias_startup_gate (bias_ramp) | every corner at -40 and 85 C | 6 | 4.8 | 0.5 |
 | fault reversed_winding (xfmr_ac) | every corner | 3 | 4.2 | 0.2 |
-| core_pushpush (riolt_core, RC) | the drawn core's three corners | 3 | 20.8 | 1.0 |
-| core_inject (riolt_core, RC) | the drawn core's three corners | 3 | 16.5 | 0.8 |
-| core_osc (riolt_core, RC) | the drawn core's three corners, -40 and 85 C | 6 | 32.2 | 3.2 |
-| buffer_drive (riolt_core, RC) | the drawn core's three corners, -40 and 85 C | 6 | 18.3 | 1.8 |
-| all benches | | 296 | | 112.6 |
+| core_pushpush (riolt_core, RC) | the drawn core's three corners | 3 | 23.4 | 1.2 |
+| core_inject (riolt_core, RC) | the drawn core's three corners | 3 | 15.8 | 0.8 |
+| core_osc (riolt_core, RC) | the drawn core's three corners, -40 and 85 C | 6 | 32.9 | 3.3 |
+| buffer_drive (riolt_core, RC) | the drawn core's three corners, -40 and 85 C | 6 | 21.5 | 2.1 |
+| all benches | | 311 | | 118.3 |
 
-The CI run of commit 2d41ef9 (`.ci/run` on a clean clone with an empty HOME,
-2026-12-21) took 17.0 minutes on 8 cores and 122.4 CPU minutes (121.7 user,
-0.7 system), pip, layout, model, DRC, LVS, extraction, faults and unit tests
-included, under the 150 CPU minutes of the budget and near the 130 that it
-is held to, because two runs of one commit differ by about 12 %. The CI
-run of commit 9b8d8ec, whose circuit is the same and which printed the same
-figures, took 22.9 minutes and 165.3 CPU minutes, over the budget. The
-cause of that spread is not found, so the budget stands on the pending list
-as cpu_budget. A run costs
-about twice what it did on the previous circuit (band 35.6 s against
-16.3 s), because the flat current loop and the oscillator's servo add MOS
-devices that slow ngspice's steps. The per-run figures include the
-extraction of the drawn blocks that each `signoff sim` makes, so the
-estimate of a bench with few runs is high. The design benches osc_free,
-tank_noise, the crossings, `make lockpower` and `make rccheck` are not run
-by CI.
+The CI run of commit ac6fefb (`.ci/run` on a clean clone with an empty HOME,
+2026-12-21) took 22.3 minutes on 8 cores and 114.8 CPU minutes (114.2 user,
+0.6 system), pip, layout, model, DRC, LVS, extraction, faults and unit tests
+included, while `make crossings` ran on the same machine. The table
+estimates 118.3 CPU minutes. Both are under the 150 CPU minutes of the
+budget and under the 130 that it is held to, which leaves room for the
+load-dependent spread seen above. The per-run figures
+include the extraction of the drawn blocks that each `signoff sim` makes, so
+the estimate of a bench with few runs is high. The design benches osc_free,
+tank_noise, the crossings, `make lockpower` and `make rccheck` are not run by
+CI.
 
 ## 9. Repository
 
