@@ -983,6 +983,11 @@ it is only a note.
        the buffer with res and cap at wcs and hbt at bcs at -40 C, against
        0.5 V. Every crossing locks the band and both edges at -3 dBm.
      - crossing_saturation
+   * - CPU time of CI
+     - The CI run of commit d063ce5 took 178.5 CPU minutes against 150,
+       while an earlier run of the same circuit took 114.8 and the CPU
+       table estimates 118.3. The cause of the spread is not found.
+     - cpu_budget
    * - Model of the buffer
      - The model's output is the tank voltage. The buffer's gain and its
        output harmonics are not modelled.

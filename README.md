@@ -178,8 +178,8 @@ holds rows that no sign-off check judges: assembled_core (the bias, the
 trim and the wiring between blocks are not drawn), lock_width_low_power and
 lock_growth (section 5), model_corners (the model at slow and away from
 0 dBm), output_spread (2.3 to 2.5 : 1 against about 1.3 : 1), output_margin
-and vce_margin (the aims of 300 mV and 1.4 V), rc_check (above) and
-crossing_saturation (section 6). The datasheet, section 12, describes each.
+and vce_margin (the aims of 300 mV and 1.4 V), rc_check (above),
+crossing_saturation (section 6) and cpu_budget (section 8). The datasheet, section 12, describes each.
 
 ## 4. Layout
 
@@ -387,9 +387,12 @@ The CI run of commit ac6fefb (`.ci/run` on a clean clone with an empty HOME,
 2026-12-21) took 22.3 minutes on 8 cores and 114.8 CPU minutes (114.2 user,
 0.6 system), pip, layout, model, DRC, LVS, extraction, faults and unit tests
 included, while `make crossings` ran on the same machine. The table
-estimates 118.3 CPU minutes. Both are under the 150 CPU minutes of the
-budget and under the 130 that it is held to, which leaves room for the
-load-dependent spread seen above. The per-run figures
+estimates 118.3 CPU minutes. The CI run of commit d063ce5, whose circuit
+and benches are the same, took 25.0 minutes and 178.5 CPU minutes (177.5
+user, 1.0 system) on an otherwise idle machine, over the 150 CPU minutes of
+the budget. The cause of a spread from 114.8 to 178.5 CPU minutes over runs
+of one circuit is not found, so the budget stands on the pending list as
+cpu_budget. The per-run figures
 include the extraction of the drawn blocks that each `signoff sim` makes, so
 the estimate of a bench with few runs is high. The design benches osc_free,
 tank_noise, the crossings, `make lockpower` and `make rccheck` are not run by
