@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import command, measure, raw, tones
+from . import command, measure, post, raw, tones
 from .command import Run
 
 CODES = {"00": (0, 0), "01": (0, 1), "10": (1, 0), "11": (1, 1)}
@@ -30,6 +30,7 @@ TRIM_FIRST = 3e-9
 TRIM_STEP = 2.5e-9
 FREE_WINDOW = 1e-9
 LOCK_STOP = 12e-9
+LOCKTIME_STOP = 18e-9
 STRESS_ON = 2e-9
 STRESS_STOP = 8e-9
 LEAST_SWING = 0.02
@@ -181,6 +182,18 @@ def band_edges(setting):
 
 
 # ------------------------------------------------------------------------------
+# Lock time of one mismatch sample, on the code that its own count picks
+# ------------------------------------------------------------------------------
+def sample_lock(setting):
+    code = nearest_codes(stepped_free_running(setting, "sample"))[0]
+    f_in = TARGET_GHZ * 1e9 / 3
+    run = Run(f"sample_lock_{code}", params(code, f_in=f_in), LOCKTIME_STOP, measure.OUTPUTS + [measure.SUPPLY])
+    result = measure.output(command.simulate(setting, run), f_in, LOCK_ON, setting.vdd)
+    figure("code", int(code, 2))
+    post.lock_time(result, f_in)
+
+
+# ------------------------------------------------------------------------------
 # Lock range by bisection
 # ------------------------------------------------------------------------------
 def _locked(setting, name, f_in, en, amp):
@@ -291,4 +304,5 @@ def stress(setting):
     figure("vbc_peak_v", forward[0])
 
 
-BENCHES = {"band": band, "band_edges": band_edges, "lockrange": lockrange, "stress": stress}
+BENCHES = {"band": band, "band_edges": band_edges, "lockrange": lockrange, "sample_lock": sample_lock,
+           "stress": stress}

@@ -40,6 +40,12 @@ def output(path, f_in, start, vdd):
     return Output(lock, amplitude, hrr1, hrr2, vdd * current)
 
 
+def lock_time_ns(lock, f_in):
+    """Lock time in ns. A run that does not lock gives its length after the
+    input, a lower bound on its lock time, so that it fails a lock time row."""
+    return (lock.lock_time if lock.locked else lock.periods / f_in) * 1e9
+
+
 def free_running(path, start, stop=None):
     """Frequency and worse-side swing of an undriven run between start and
     stop (the run's end if None)."""

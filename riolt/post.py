@@ -32,14 +32,15 @@ def lock24(folder):
 def locktime(folder):
     settings = measure.read_settings(folder / "bench.txt")
     result = measure.output(folder / "locktime.raw", settings["f_in"], settings["t_on"], settings["vdd"])
+    lock_time(result, settings["f_in"])
+
+
+def lock_time(result, f_in):
+    """Figures of a lock time run."""
     figure("locked", int(result.lock.locked))
-    if result.lock.locked:
-        figure("lock_ns", result.lock.lock_time * 1e9)
-    else:
-        # Not locked within the run: the run's length after the input is a
-        # lower bound on the lock time, and fails the row as it should.
-        print(f"note: not locked within {result.lock.periods / settings['f_in'] * 1e9:.1f} ns")
-        figure("lock_ns", result.lock.periods / settings["f_in"] * 1e9)
+    if not result.lock.locked:
+        print(f"note: not locked within {measure.lock_time_ns(result.lock, f_in):.1f} ns", flush=True)
+    figure("lock_ns", measure.lock_time_ns(result.lock, f_in))
     figure("hrr2_db", result.hrr2_db)
     figure("phase_pp_deg", result.lock.phase_pp_deg)
 

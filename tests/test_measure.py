@@ -8,7 +8,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from riolt import benches, measure, netlist, raw
+from riolt import benches, measure, netlist, raw, tones
 
 CASES = Path(__file__).parent / "cases"
 
@@ -111,3 +111,20 @@ def test_extremes_need_every_node(tmp_path):
     units = [netlist.Device("xq3", "npn13g2", ["c3", "b3", "e3", "0"], {})]
     with pytest.raises(raw.RawError, match=r"v\(b3\)"):
         benches.extremes(units, benches.unit_vectors(units), [("run", unit_case(tmp_path, False))])
+
+
+# ------------------------------------------------------------------------------
+# Lock time
+# ------------------------------------------------------------------------------
+def lock_result(locked, lock_time):
+    return tones.Lock(locked, 2.0 if locked else 400.0, 0.9, np.zeros(128), lock_time, 128)
+
+
+def test_lock_time_of_a_locked_run():
+    assert measure.lock_time_ns(lock_result(True, 1.5e-9), 8e9) == pytest.approx(1.5)
+
+
+def test_unlocked_run_gives_its_length_and_fails_ten_ns():
+    # 128 input periods at 8 GHz, 16 ns after the input
+    assert measure.lock_time_ns(lock_result(False, np.inf), 8e9) == pytest.approx(16.0)
+    assert measure.lock_time_ns(lock_result(False, np.inf), 4e9) == pytest.approx(32.0)
