@@ -8,7 +8,7 @@ MODEL     := build/model/riolt_ilft.osdi
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv layout model lock24 unit centroid signoff check crossings lockpower rccheck plots cputable clean
+.PHONY: all venv layout wires schematic model lock24 unit centroid signoff check crossings lockpower rccheck plots cputable clean
 
 all: venv
 
@@ -27,6 +27,19 @@ venv: $(VENV)/done
 # ------------------------------------------------------------------------------
 layout:
 	$(PYTHON_EXE) layout/riolt_core.py
+
+# ------------------------------------------------------------------------------
+# Wire loads of the drawn blocks, and their schematics with them
+# ------------------------------------------------------------------------------
+# design/wires holds the loads that schematic runs use. signoff/riolt_schematic.toml
+# checks them against build/wires, which this rewrites from the extraction.
+wires: venv layout
+	rm -rf build/extracted build/wires
+	signoff extract signoff/riolt.toml
+	$(PYTHON) layout/wire_loads.py extract build/extracted build/wires
+
+schematic: venv
+	$(PYTHON) layout/wire_loads.py splice design/wires build/schematic
 
 # ------------------------------------------------------------------------------
 # Verilog-A model, compiled for ngspice
@@ -52,7 +65,7 @@ unit: venv layout model
 centroid: venv
 	$(PYTHON) -m pytest -q tests/test_centroid.py
 
-signoff: venv layout model
+signoff: venv layout wires schematic model
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \

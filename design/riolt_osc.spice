@@ -40,8 +40,8 @@ XRE    EO    VSS   VSS  rppd      w=4u      l=0.89u
 * ------------------------------------------------------------------------------
 * Fixed tank capacitance
 * ------------------------------------------------------------------------------
-* 15.6 fF a side. The drawn blocks add about 49 fF a side of wiring to the
-* tank, so this is what the extracted netlists leave of the tank budget.
+* 15.6 fF a side, what the drawn blocks' wiring on the tank leaves of its
+* budget.
 XCTP   TP    VSS   cap_cmim  w=3.17u   l=3.17u
 XCTN   TN    VSS   cap_cmim  w=3.17u   l=3.17u
 

@@ -25,7 +25,7 @@ class Device:
     params: dict
 
 
-def _logical_lines(text):
+def logical_lines(text):
     lines = []
     for raw in text.splitlines():
         line = raw.split(";")[0].rstrip()
@@ -43,7 +43,7 @@ def parse(texts):
     circuits = {}
     current = None
     for text in texts:
-        for line in _logical_lines(text):
+        for line in logical_lines(text):
             words = line.split()
             card = words[0].lower()
             if card == ".subckt":

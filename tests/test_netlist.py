@@ -88,6 +88,11 @@ def test_wire_loads_only_where_not_drawn():
         assert loaded != (path.stem in drawn), f"{path.name}: wire loads {'kept' if loaded else 'missing'}"
 
 
+def test_drawn_blocks_have_wire_loads_for_schematic_runs():
+    # the schematic runs take a drawn block's wiring from design/wires instead
+    assert {path.stem for path in (ROOT / "design/wires").glob("*.spice")} == drawn_blocks()
+
+
 def test_every_cmim_fits_one_device():
     # rule MIM.g of the kit allows at most 5625 um2, 75 um a side, for one cmim
     found = list(instances("cap_cmim"))
