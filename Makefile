@@ -103,7 +103,7 @@ plots: venv
 # ------------------------------------------------------------------------------
 # CPU time of one run of each bench, kept in doc/cpu_table.csv
 # ------------------------------------------------------------------------------
-cputable: venv layout model
+cputable: venv layout schematic model
 	$(PYTHON) doc/cpu_table.py
 
 clean:

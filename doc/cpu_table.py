@@ -1,8 +1,8 @@
 # ==============================================================================
 # cpu_table.py -- CPU time of one run of each bench
 # ==============================================================================
-"""Runs each bench once at one corner and writes doc/cpu_table.csv. The drawn
-blocks are simulated as extracted netlists, as in CI. Benches named on the
+"""Runs each bench once at one corner and writes doc/cpu_table.csv. Each bench
+runs on the netlists of its configuration, as in CI. Benches named on the
 command line are run again and replace their rows; the others keep theirs.
 
 CPU time is the user and system time of every process that the sign-off tool
@@ -35,6 +35,7 @@ BENCHES = [
     ("signoff/riolt_core.toml", "core_inject", "tt", []),
     ("signoff/riolt_core.toml", "core_osc", "tt", []),
     ("signoff/riolt_core.toml", "buffer_drive", "tt", []),
+    ("signoff/riolt_schematic.toml", "sample_lock", "tt", ["--samples", "0"]),
 ]
 
 

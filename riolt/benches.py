@@ -30,7 +30,6 @@ TRIM_FIRST = 3e-9
 TRIM_STEP = 2.5e-9
 FREE_WINDOW = 1e-9
 LOCK_STOP = 12e-9
-LOCKTIME_STOP = 18e-9
 STRESS_ON = 2e-9
 STRESS_STOP = 8e-9
 LEAST_SWING = 0.02
@@ -54,13 +53,13 @@ def note(text):
     print(f"note: {text}", flush=True)
 
 
-def params(code, f_in=8e9, amp=AMP_0DBM, en=1, en0=None, t_on=LOCK_ON, t_en=1e-9, t_trim=1.0):
+def params(code, f_in=8e9, amp=AMP_0DBM, en=1, en0=None, t_on=LOCK_ON, t_en=1e-9, t_trim=1.0, step=TRIM_STEP):
     """Deck parameters of one run. TRIM holds code until t_trim, then steps
-    through STEPPED_CODES every TRIM_STEP (bench/top.inc)."""
+    through STEPPED_CODES every step (bench/top.inc)."""
     trim1, trim0 = CODES[code]
     return {"f_in": f"{f_in:.9g}", "t_on": f"{t_on:.6g}", "amp": amp, "en0": en if en0 is None else en0,
             "en": en, "t_en": f"{t_en:.6g}", "trim1": trim1, "trim0": trim0,
-            "t_trim": f"{t_trim:.6g}", "dt_trim": f"{TRIM_STEP:.6g}"}
+            "t_trim": f"{t_trim:.6g}", "dt_trim": f"{step:.6g}"}
 
 
 # ------------------------------------------------------------------------------
@@ -79,17 +78,17 @@ def free_running(setting, codes, prefix):
     return found
 
 
-def stepped_windows():
+def stepped_windows(step=TRIM_STEP):
     """(start, stop) of each code's window in the stepped run, the last
     FREE_WINDOW of its step."""
-    ends = [TRIM_FIRST + index * TRIM_STEP for index in range(len(STEPPED_CODES))]
+    ends = [TRIM_FIRST + index * step for index in range(len(STEPPED_CODES))]
     return [(end - FREE_WINDOW, end) for end in ends]
 
 
-def stepped_free_running(setting, prefix):
+def stepped_free_running(setting, prefix, step=TRIM_STEP):
     """Free-running frequency of every code from one run stepping TRIM."""
-    windows = stepped_windows()
-    run = Run(f"{prefix}_free", params(STEPPED_CODES[0], amp=0, en=1, t_trim=TRIM_FIRST), windows[-1][1],
+    windows = stepped_windows(step)
+    run = Run(f"{prefix}_free", params(STEPPED_CODES[0], amp=0, en=1, t_trim=TRIM_FIRST, step=step), windows[-1][1],
               measure.OUTPUTS)
     found = {}
     for code, (frequency, swing) in zip(STEPPED_CODES, measure.free_windows(command.simulate(setting, run), windows)):
@@ -184,8 +183,15 @@ def band_edges(setting):
 # ------------------------------------------------------------------------------
 # Lock time of one mismatch sample, on the code that its own count picks
 # ------------------------------------------------------------------------------
+# The count steps every 1.5 ns rather than the band's 2.5 ns to save CPU
+# time. Each code then reads within 0.15 % of its slower count. The lock run
+# leaves 10 ns to lock after the input and then the final 40 input periods.
+COUNT_STEP = 1.5e-9
+LOCKTIME_STOP = LOCK_ON + 10e-9 + tones.FINAL_PERIODS / 8e9
+
+
 def sample_lock(setting):
-    code = nearest_codes(stepped_free_running(setting, "sample"))[0]
+    code = nearest_codes(stepped_free_running(setting, "sample", step=COUNT_STEP))[0]
     f_in = TARGET_GHZ * 1e9 / 3
     run = Run(f"sample_lock_{code}", params(code, f_in=f_in), LOCKTIME_STOP, measure.OUTPUTS + [measure.SUPPLY])
     result = measure.output(command.simulate(setting, run), f_in, LOCK_ON, setting.vdd)

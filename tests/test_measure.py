@@ -80,6 +80,13 @@ def test_stepped_run_cut_short_fails(tmp_path):
         measure.free_windows(path, benches.stepped_windows())
 
 
+def test_quicker_count_steps_its_windows():
+    windows = benches.stepped_windows(benches.COUNT_STEP)
+    assert [stop - start for start, stop in windows] == pytest.approx([benches.FREE_WINDOW] * 4)
+    assert windows[-1][1] == pytest.approx(benches.TRIM_FIRST + 3 * benches.COUNT_STEP)
+    assert float(benches.params("00", step=benches.COUNT_STEP)["dt_trim"]) == pytest.approx(benches.COUNT_STEP)
+
+
 def test_stepped_codes_follow_the_trim_pins():
     assert benches.STEPPED_CODES[0] == "00"
     steps = [benches.CODES[code] for code in benches.STEPPED_CODES]
