@@ -159,7 +159,9 @@ temperatures (start-up at 1.14 V, stress at 1.26 V, the bias rows at -40 and
 Every figure in this section comes from the CI run of commit ac6fefb
 (``.ci/run`` on a clean clone with an empty HOME, 2026-12-21), in which
 ``signoff run signoff/riolt.toml`` ended SIGNOFF PASS, goal model_agreement
-included. The aims that the design holds beyond the limits and misses are on
+included, except the two rows on schematic transistors, which come from
+``signoff sim signoff/riolt_schematic.toml sample_lock`` on commit b0a434f.
+The aims that the design holds beyond the limits and misses are on
 the list of open items (Section 12). The
 four HBT blocks are simulated on their extracted netlists (Magic,
 capacitance only, marked C), while the bias block, the trim and the wiring
@@ -238,12 +240,26 @@ over the corners and conditions that the row runs at.
      - at least 100 mV
      - extracted HBT blocks (C)
    * - Lock time at 24.0 GHz (mismatch_lock_time)
-     - tt, 10 mismatch samples with fixed seeds
+     - tt, 10 mismatch samples with fixed seeds, code 01
      - 0.500 ns (tt sample 5)
      - 
      - 1.50 ns (tt sample 1)
      - at most 10 ns
      - extracted HBT blocks (C)
+   * - Lock time at 24.0 GHz (schematic_lock_time, project row)
+     - tt, 10 mismatch samples with fixed seeds, each on its own code
+     - 0.625 ns (tt sample 8)
+     - 
+     - 1.50 ns (tt sample 7)
+     - at most 10 ns
+     - schematic, with the drawn blocks' wire loads
+   * - Lock time at 24.0 GHz (schematic_lock_time_slow, project row)
+     - slow, 1.14 V, -40 and 85 C, 10 samples each, each on its own code
+     - 0.250 ns (slow, 85 C, sample 6)
+     - 
+     - 1.625 ns (slow, -40 C, samples 4, 8 and 9)
+     - at most 10 ns
+     - schematic, with the drawn blocks' wire loads
    * - Supply power, locked at 24.0 GHz (supply_power)
      - tt, 1.2 V, 27 C
      - 
@@ -582,8 +598,9 @@ Lock time is the time from the moment the reference is applied to the end
 of the first input period after which the 3f phase stays within 5 degrees
 of its final mean. The reference is applied 2 ns after the oscillator has
 started from its operating point. Over ten mismatch samples at the typical
-corner, locked at 24.0 GHz, the lock time lies between 0.50 and 1.50 ns
-(row mismatch_lock_time). The output spectrum and the locked
+corner, locked at 24.0 GHz on the extracted HBT blocks, the lock time lies
+between 0.50 and 1.50 ns (row mismatch_lock_time), and Section 8 gives it
+on schematic transistors. The output spectrum and the locked
 transient below come from the lock24 run of the same CI run: the
 third harmonic carries all but a negligible part of the output power, and
 the 3f phase settles within a few input periods.
@@ -597,13 +614,53 @@ the 3f phase settles within a few input periods.
 8. Mismatch
 -----------
 
-Ten mismatch samples with fixed seeds are run at the typical corner, locked
-at 24.0 GHz with code 01 (bench locktime). Matched units are separate
-instances, so each draws its own mismatch. Every sample locked. The lock
-time lies between 0.50 and 1.50 ns against the limit of 10 ns, and the
-second harmonic lies 39.3 to 45.3 dB under the third on each side, against
-the stretch row's 30 dB (CI run of Section 4). The 16 GHz tone on each output is common mode, and
-the buffer's centre-tapped coils short it.
+Matched units are separate instances, so each draws its own mismatch. Ten
+samples with fixed seeds run on two netlists, and every sample locks at
+24.0 GHz on both.
+
+On the extracted HBT blocks (capacitance only, bias and trim on schematic
+transistors), the ten samples run at the typical corner with code 01 (bench
+locktime, rows mismatch_lock_time and hrr2_mismatch). The lock time lies
+between 0.50 and 1.50 ns against the limit of 10 ns, and the second
+harmonic lies 39.3 to 45.3 dB under the third on each side, against the
+stretch row's 30 dB (CI run of Section 4).
+
+On schematic transistors, as the specification asks, every block runs on its
+schematic and each drawn block carries the wire loads of its own
+extraction, which its schematic leaves out because LVS refuses them there.
+The ten samples run at the typical corner and at the slow corner, 1.14 V,
+-40 and 85 C, and each sample picks its own code from a free-running count,
+as the host does (bench sample_lock, rows schematic_lock_time and
+schematic_lock_time_slow). The next table comes from ``signoff sim
+signoff/riolt_schematic.toml sample_lock`` on commit b0a434f.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Corner
+     - Codes picked
+     - Lock time
+     - P(3f) - P(2f) per side
+   * - tt, 1.2 V, 27 C
+     - 01 and 10
+     - 0.625 to 1.50 ns
+     - 39.6 to 44.4 dB
+   * - slow, 1.14 V, -40 C
+     - 00
+     - 0.625 to 1.625 ns
+     - 38.5 to 42.0 dB
+   * - slow, 1.14 V, 85 C
+     - 00
+     - 0.250 to 0.875 ns
+     - 40.3 to 43.6 dB
+
+With the wire loads the schematic tripler free-runs within 0.1 % of the
+extracted blocks at typical and 1.5 to 1.6 % below them at slow, because
+the kit scales cparasitic by 1.1 at the cap corner wcs while the extracted
+capacitors do not move with the corner (the same bench without mismatch on
+both netlists, commit b0a434f). The 16 GHz tone on each output is
+common mode, and the buffer's centre-tapped coils short it.
 
 9. Device stress
 ----------------
@@ -986,7 +1043,9 @@ it is only a note.
    * - CPU time of CI
      - The CI run of commit d063ce5 took 178.5 CPU minutes against 150,
        while an earlier run of the same circuit took 114.8 and the CPU
-       table estimates 118.3. The cause of the spread is not found.
+       table estimated 118.3. The cause of the spread is not found. With
+       the runs on schematic transistors added since, the table estimates
+       145.5.
      - cpu_budget
    * - Model of the buffer
      - The model's output is the tank voltage. The buffer's gain and its

@@ -317,6 +317,13 @@ Section 3 lists the repairs that were made at the same time.
        from the band runs.
      - Row saturation (bench band), met with 0.479 V at worst (fast,
        -40 C, an oscillator unit while lock is acquired).
+   * - 25
+     - On schematic transistors no mismatch sample locked at 24.0 GHz at
+       typical, because the drawn blocks' schematics held none of their
+       wiring.
+     - serious
+     - Schematic runs splice in each drawn block's extracted wire loads.
+     - Rows schematic_lock_time and schematic_lock_time_slow.
 
 3. Repairs made with the review before drawing
 ----------------------------------------------

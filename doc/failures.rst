@@ -720,3 +720,32 @@ drawn blocks, unless a note says schematic.
    and cap at wcs and hbt at bcs at 1.2 V and -40 C, where the buffer's gain
    is high and its load resistance low. The corners of CI hold 0.479 V at
    most. It stands on the pending list with those figures.
+
+11. Runs on schematic transistors
+---------------------------------
+
+The notes below come from the ten mismatch samples run with every block on
+its schematic (``signoff sim signoff/riolt_schematic.toml sample_lock``).
+
+11.1 Drawn blocks' schematics without their wiring
+   On schematic transistors no sample locked at 24.0 GHz at typical, on
+   commit 2d89047. Each sample's count picked code 11, which free-ran at
+   26.6 to 27.1 GHz, and its 3f phase moved by 1550 to 3840 degrees over the
+   final window. At the slow corner, 1.14 V, 3 of 10 samples did not lock
+   within 16 ns at -40 C and 1 of 10 at 85 C, all on code 11. The fixed
+   tank cmim had been re-centred on the extracted blocks, whose tanks carry
+   their own wiring, while the four drawn blocks' schematics held none of
+   it. The extracted runs of every row were right, and no bench ran the
+   tripler on schematic transistors, so the gap did not show.
+
+11.2 Wire loads refused in a drawn block's schematic
+   The first mend put each drawn block's extracted wiring into its
+   schematic as cparasitic. LVS then failed on all four blocks, because
+   the sign-off tool takes cparasitic for an ideal element that cannot be
+   drawn. The loads now sit in design/wires, written by layout/wire_loads.py
+   from Magic's capacitance extraction, and make schematic splices them into
+   copies of the schematics that only signoff/riolt_schematic.toml
+   simulates. Every sample then locks within 1.50 ns at typical and
+   1.625 ns at slow (commit b0a434f). The kit scales cparasitic with the cap
+   corner, so at slow the schematic free-runs 1.5 to 1.6 % below the
+   extracted blocks.

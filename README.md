@@ -60,7 +60,8 @@ blocks is the top level's estimate, so the sign-off tool calls each row
 "met on the schematic". Every figure in this section comes from the CI run
 of commit ac6fefb (`.ci/run` on a clean clone with an empty HOME,
 2026-12-21), in which `signoff run signoff/riolt.toml` and `signoff run
-signoff/riolt_core.toml` both ended SIGNOFF PASS. The Margin column
+signoff/riolt_core.toml` both ended SIGNOFF PASS, except the rows on
+schematic transistors, whose run is named with them. The Margin column
 gives the worst figure against its limit, with the distance as a share of
 the limit.
 
@@ -73,10 +74,10 @@ the limit.
 | fundamental_rejection: P(3f) - P(f) per side | at least 20 dB | 43.7 dB | 23.7 dB | slow, -40 C | met, C |
 | output_amplitude: 3f per side into 150 ohm | at least 250 mV | 284.5 mV | 34.5 mV (14 %) | slow, -40 C | met, C |
 | startup: free-running output per side 30 ns after a 10 ns ramp | at least 100 mV | 159.8 mV | 59.8 mV (60 %) | slow, 1.14 V, 85 C | met, C |
-| mismatch_lock_time: 10 fixed-seed samples | at most 10 ns | 1.5 ns | 8.5 ns (85 %) | tt, sample 1 | met, C |
+| mismatch_lock_time: 10 fixed-seed samples, code 01 | at most 10 ns | 1.5 ns | 8.5 ns (85 %) | tt, sample 1 | met, C |
 | supply_power: locked at 24.0 GHz, 1.2 V, 27 C | at most 30 mW | 14.77 mW | 15.2 mW (51 %) | tt | met, C |
 | vce_peak: any npn13G2 at 1.26 V | at most 1.5 V | 1.435 V | 65 mV (4.3 %) | fast, -40 C | met, C |
-| hrr2_mismatch (stretch): P(3f) - P(2f) per side | at least 30 dB | 39.3 dB | 9.3 dB | tt, sample 4 | met, C |
+| hrr2_mismatch (stretch): P(3f) - P(2f) per side, code 01 | at least 30 dB | 39.3 dB | 9.3 dB | tt, sample 4 | met, C |
 | bias_slow_ramp: reference after a 10 ms ramp | at least 30 uA | 35.1 uA | 5.1 uA (17 %) | slow, -40 C | met, schematic |
 | bias_phase_margin: reference loop | at least 60 deg | 91.2 deg | 31.2 deg (52 %) | tt, -40 C | met, schematic |
 | model_lock_width (stretch), goal model_agreement: within 15 % of lock_width | 15 % | 12.67 %, 11.0 % apart | 4.0 % | tt | met, C |
@@ -95,6 +96,36 @@ the limit.
 | servo_phase_margin: oscillator current servo at rest | at least 60 deg | 68.0 deg | 8.0 deg (13 %) | fast, -40 C | met, C |
 | servo_slow_ramp: servo error after a 10 ms ramp | at most 10 % | 5.1 % | 4.9 % | fast, 85 C | met, C |
 | bias_ring: reference ring after a supply step | at most 1 % | 0 % | 1 % | every corner | met, schematic |
+
+The specification takes the lock time in mismatch on schematic transistors.
+The locked row above runs it on the extracted HBT blocks, and
+`signoff/riolt_schematic.toml` runs it again with every block on its
+schematic, in two project rows, at typical and at the slow corner (1.14 V,
+-40 and 85 C). There each sample picks its own code from a free-running count,
+as the host would, and locks at 24.0 GHz. The drawn blocks' schematics hold
+none of their own wiring, because LVS refuses wire loads there, so `make
+schematic` splices each one's wire loads into a copy of its schematic. The
+loads come from Magic's capacitance extraction of the block (`make wires`,
+layout/wire_loads.py), are committed in design/wires, and a rebuilt check of
+the same configuration holds them to the present layout. The figures below
+come from `signoff sim signoff/riolt_schematic.toml sample_lock` on commit
+b0a434f.
+
+| Row | Limit | Worst | Margin | Where | Status |
+|---|---|---|---|---|---|
+| schematic_lock_time: 10 fixed-seed samples, each on its own code | at most 10 ns | 1.50 ns | 8.50 ns (85 %) | tt, sample 7 | met, schematic with wire loads |
+| schematic_lock_time_slow: the same at 1.14 V | at most 10 ns | 1.625 ns | 8.375 ns (84 %) | slow, -40 C, samples 4, 8 and 9 | met, schematic with wire loads |
+
+Every sample locks, in 0.625 to 1.50 ns at typical (codes 01 and 10), 0.625
+to 1.625 ns at slow and -40 C and 0.25 to 0.875 ns at slow and 85 C (code 00
+at both). With the wire loads the schematic tripler free-runs within 0.1 %
+of the extracted blocks at typical and 1.5 to 1.6 % below them at slow,
+because the kit scales cparasitic by 1.1 at the cap corner wcs while Magic's
+extracted capacitors do not move with the corner. That comes from the same
+bench without mismatch, on these schematics and on the extracted blocks in
+a scratch configuration, at tt and at slow, -40 and 85 C, on commit b0a434f.
+With cparasitic held at 1.0, the schematic at slow and -40 C came within
+0.4 % of the extracted blocks.
 
 The band rows run at -40 and 85 C at each corner's process and supply. The
 band bench takes its code from one free-running run that steps TRIM through
@@ -328,12 +359,16 @@ Two commands set the project up and use it:
 
 ```
 make lock24     # main job: locked at 24.0 GHz at the typical corner, prints its figures
-make check      # layout, model, unit tests, then signoff run on each configuration in signoff/
+make check      # layout, wire loads, model, unit tests, then signoff run on each configuration in signoff/
 ```
 
 Outside CI, `make crossings`, `make lockpower`, `make rccheck`, `make plots`
 and `make cputable` remake the tables and plots of the datasheet, each named
 in the file that it writes.
+
+After a change to the layout, `make wires` writes the drawn blocks' wire
+loads again under build/wires, and they are copied to design/wires, which
+the rebuilt check of signoff/riolt_schematic.toml compares with them.
 
 `make check` is what `.ci/run` calls. `signoff run` ends with one verdict line,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
@@ -343,7 +378,7 @@ stands on the pending list, `signoff/pending`, which the check prints first.
 
 Runs are counted, never timed, so the CI budget follows from this table. The
 run counts are those of the CI run of section 3 (commit ac6fefb), read from
-the decks that it left. The CPU time of a run was measured by `make
+the decks that it left, except sample_lock's (below the table). The CPU time of a run was measured by `make
 cputable` (doc/cpu_table.py, which writes doc/cpu_table.csv) on 2026-12-21,
 on the sources of commit f9b532a, whose circuit and layout are those of the
 CI run, with extracted blocks, at the corner the file names for each bench.
@@ -381,18 +416,24 @@ did not need in the CI run.
 | core_inject (riolt_core, RC) | the drawn core's three corners | 3 | 15.8 | 0.8 |
 | core_osc (riolt_core, RC) | the drawn core's three corners, -40 and 85 C | 6 | 32.9 | 3.3 |
 | buffer_drive (riolt_core, RC) | the drawn core's three corners, -40 and 85 C | 6 | 21.5 | 2.1 |
-| all benches | | 311 | | 118.3 |
+| sample_lock (riolt_schematic, schematic) | tt, and slow at -40 and 85 C, 10 samples each | 60 | 27.2 | 27.2 |
+| all benches | | 371 | | 145.5 |
 
 The CI run of commit ac6fefb (`.ci/run` on a clean clone with an empty HOME,
 2026-12-21) took 22.3 minutes on 8 cores and 114.8 CPU minutes (114.2 user,
 0.6 system), pip, layout, model, DRC, LVS, extraction, faults and unit tests
 included, while `make crossings` ran on the same machine. The table
-estimates 118.3 CPU minutes. The CI run of commit d063ce5, whose circuit
+estimated 118.3 CPU minutes then. The CI run of commit d063ce5, whose circuit
 and benches are the same, took 25.0 minutes and 178.5 CPU minutes (177.5
 user, 1.0 system) on an otherwise idle machine, over the 150 CPU minutes of
 the budget. The cause of a spread from 114.8 to 178.5 CPU minutes over runs
 of one circuit is not found, so the budget stands on the pending list as
-cpu_budget. The per-run figures
+cpu_budget. Neither run held signoff/riolt_schematic.toml, whose bench
+sample_lock adds 60 runs (a count and a lock run for each of 30 samples,
+from the decks of the run of section 3 on commit b0a434f). Its CPU a run
+was measured twice by `make cputable` on the sources of commit b0a434f on
+an idle machine, 25.5 and 27.2 s, and the table keeps the second, so it now
+estimates 145.5 CPU minutes. The per-run figures
 include the extraction of the drawn blocks that each `signoff sim` makes, so
 the estimate of a bench with few runs is high. The design benches osc_free,
 tank_noise, the crossings, `make lockpower` and `make rccheck` are not run by
@@ -402,8 +443,8 @@ CI.
 
 | Folder | Contents |
 |---|---|
-| design/ | one block a file, the coils and the top level (riolt.spice) |
-| layout/ | the layout script of the four HBT blocks |
+| design/ | one block a file, the coils and the top level (riolt.spice), and in design/wires the drawn blocks' wire loads for schematic runs |
+| layout/ | the layout script of the four HBT blocks, and the script that takes their wire loads from the extraction |
 | bench/ | ngspice testbenches, with top.inc holding the sources and loads of the whole core |
 | riolt/ | the measurement package (lock, lock time, harmonics, power, the command benches, the model's fits) |
 | model/ | the Verilog-A model and its fitted cards at three corners |
