@@ -149,9 +149,14 @@ The simulation corners combine process, supply and temperature as follows.
 Every row of Section 4 is taken at 0 dBm. The lock range is also
 characterized from -10 to +6 dBm in Section 5, but device stress and the
 other rows were not run above 0 dBm, so a stronger reference is outside the
-operating conditions. Rows that the specification asks at other supplies or
-temperatures (start-up at 1.14 V, stress at 1.26 V, the bias rows at -40 and
-85 C) are run there at each corner, as Section 4 states.
+operating conditions. Device stress is specified with the reference applied
+after the supply and the bias have settled, as in the stress bench. With the
+reference already present while the supply ramps up in 10 ns, the injection
+pair's collector-emitter voltage rises above 1.5 V at 1.26 V and -40 C, so
+that sequence is outside the operating conditions. Rows that the
+specification asks at other supplies or temperatures (start-up at 1.14 V,
+stress at 1.26 V, the bias rows at -40 and 85 C) are run there at each
+corner, as Section 4 states.
 
 4. Electrical characteristics
 -----------------------------
@@ -573,7 +578,11 @@ Every point from 23.7 to 24.3 GHz locks with the code in the table at every
 corner and temperature end, and both band edges lock at -3 dBm, each with
 the first code tried. The lowest output of a locked grid is 284.5 mV per
 side (slow, -40 C). The host chooses the code per part, for example from a
-frequency count of the free-running output with the reference off.
+frequency count of the free-running output with the reference off. The band
+rows hold with the code counted at the temperature of use, so the host
+counts again after the temperature has moved. A code counted at 85 C and
+kept as the part cools to -40 C misses the 250 mV output row at the slow
+corner.
 
 .. image:: trim_codes.png
    :alt: Free-running frequency of each trim code at three corners and both temperature ends
@@ -668,7 +677,9 @@ common mode, and the buffer's centre-tapped coils short it.
 The stress bench takes its code from the same stepped free-running run as
 the band bench, locks at 23.7, 24.0 and 24.3 GHz in both EN states, and
 switches enhancement on with the reference present, at 1.26 V and at -40 and
-85 C at every corner. The highest collector-emitter voltage over those runs
+85 C at every corner. Each run starts with the supply and the bias settled
+before the reference is applied, which is the power-up order of Section 3.
+The highest collector-emitter voltage over those runs
 is listed below, with the highest base-collector forward bias that the same
 runs printed (CI run of Section 4). The injection pair, which sits on the
 tank, is the highest at every corner.

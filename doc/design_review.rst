@@ -324,6 +324,13 @@ Section 3 lists the repairs that were made at the same time.
      - serious
      - Schematic runs splice in each drawn block's extracted wire loads.
      - Rows schematic_lock_time and schematic_lock_time_slow.
+   * - 26
+     - The datasheet allowed a trim code kept across temperature, and
+       power-up with the reference present, each missing a row.
+     - serious
+     - Section 6 asks for a new count, and Section 3 applies the reference
+       after the bias settles.
+     - Datasheet text only.
 
 3. Repairs made with the review before drawing
 ----------------------------------------------
