@@ -150,8 +150,10 @@ def splice(wires, out, design=DESIGN):
         for line in loads:
             words = line.split()
             unknown = [node for node in nodes_of(words) if node.upper() not in nets]
-            if unknown or words[0].upper() in names:
-                raise WireError(f"{path}: {words[0]} {'names nets ' + ', '.join(unknown) + ' that the schematic lacks' if unknown else 'is already a device'}")
+            if unknown:
+                raise WireError(f"{path}: {words[0]} names nets {', '.join(unknown)} that the schematic lacks")
+            if words[0].upper() in names:
+                raise WireError(f"{path}: {words[0]} is already a device of the schematic")
         text = (design / f"{cell}.spice").read_text()
         end = re.search(rf"^\.ends\s+{cell}\b.*$", text, re.M | re.I)
         if end is None:
