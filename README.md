@@ -109,7 +109,7 @@ loads come from Magic's capacitance extraction of the block (`make wires`,
 layout/wire_loads.py), are committed in design/wires, and a rebuilt check of
 the same configuration holds them to the present layout. The figures below
 come from `signoff sim signoff/riolt_schematic.toml sample_lock` on commit
-b0a434f.
+b0a434f, and the CI run of commit ddd4163 gave the same.
 
 | Row | Limit | Worst | Margin | Where | Status |
 |---|---|---|---|---|---|
@@ -433,7 +433,11 @@ sample_lock adds 60 runs (a count and a lock run for each of 30 samples,
 from the decks of the run of section 3 on commit b0a434f). Its CPU a run
 was measured twice by `make cputable` on the sources of commit b0a434f on
 an idle machine, 25.5 and 27.2 s, and the table keeps the second, so it now
-estimates 145.5 CPU minutes. The per-run figures
+estimates 145.5 CPU minutes. The CI run of commit ddd4163 (`.ci/run` on a clean
+clone with an empty HOME, 2026-12-22), in which all three configurations
+ended SIGNOFF PASS, took 21.1 minutes on 8 cores and 150.8 CPU minutes
+(149.7 user, 1.1 system) on an otherwise idle machine, 0.8 minutes over the
+budget. The per-run figures
 include the extraction of the drawn blocks that each `signoff sim` makes, so
 the estimate of a bench with few runs is high. The design benches osc_free,
 tank_noise, the crossings, `make lockpower` and `make rccheck` are not run by
