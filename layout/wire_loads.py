@@ -12,7 +12,7 @@ import sys
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from riolt.netlist import logical_lines  # noqa: E402
+from riolt import netlist  # noqa: E402
 
 DESIGN = ROOT / "design"
 
@@ -26,64 +26,50 @@ class WireError(Exception):
     """A netlist whose wire loads cannot be placed on the schematic."""
 
 
-def nodes_of(words):
-    """Nodes of one element line: every word before the model or the first
-    parameter, past the element's name."""
-    name = words[0].lower()
-    if name.startswith("x"):
-        tokens = words[1:]
-        cut = next((i for i, word in enumerate(tokens) if "=" in word or word.startswith("$")), len(tokens))
-        return tokens[:cut][:-1]
-    if name[0] in "crlvi":
-        return words[1:3]
-    raise WireError(f"element {words[0]} is of a kind that this script does not read")
+def netlists(folder, what):
+    paths = sorted(folder.glob("*.spice"))
+    if not paths:
+        raise WireError(f"{folder}: no {what}")
+    return paths
+
+
+def block(path, cell):
+    circuits = netlist.read_files([path])
+    if cell not in circuits:
+        raise WireError(f"{path}: no subcircuit {cell}")
+    return circuits[cell]
 
 
 def schematic(cell, design=DESIGN):
-    """Net names, as spelled, by upper-case name, and device names of the
-    block's subcircuit."""
-    path = design / f"{cell}.spice"
-    inside, nets, names = False, {}, set()
-    for line in logical_lines(path.read_text()):
-        words = line.split()
-        card = words[0].lower()
-        if card == ".subckt" and words[1].lower() == cell:
-            inside = True
-            nets.update({port.upper(): port for port in words[2:] if "=" not in port})
-        elif card == ".ends":
-            inside = False
-        elif inside and not card.startswith("."):
-            names.add(words[0].upper())
-            for node in nodes_of(words):
-                nets.setdefault(node.upper(), node)
-    if not nets:
-        raise WireError(f"{path}: no subcircuit {cell}")
+    """Upper-case net names and device names of the block's subcircuit."""
+    circuit = block(design / f"{cell}.spice", cell)
+    nets, names = {port.upper() for port in circuit.ports}, set()
+    for words in circuit.instances:
+        name, nodes, _, _ = netlist.split_instance(words)
+        names.add(name.upper())
+        nets.update(node.upper() for node in nodes)
     return nets, names
 
 
 # ------------------------------------------------------------------------------
 # Wire loads from an extracted netlist
 # ------------------------------------------------------------------------------
-def extracted_loads(path):
+def extracted_loads(path, cell):
     """Wire capacitance between each pair of nets, by upper-case names, and
     the nets that reach a device."""
-    loads, wired = defaultdict(float), set()
-    for line in logical_lines(path.read_text()):
+    wired = {node.upper() for words in block(path, cell).instances for node in netlist.split_instance(words)[1]}
+    loads = defaultdict(float)
+    for line in netlist.logical_lines(path.read_text()):
         words = line.split()
-        card = words[0].lower()
-        if card.startswith(".") or card.startswith("rfloat"):
-            continue
-        if card.startswith("c"):
+        if words[0].lower().startswith("c"):
             first, second = sorted(node.upper() for node in words[1:3])
             loads[(first, second)] += float(words[3])
-        else:
-            wired.update(node.upper() for node in nodes_of(words))
     return loads, wired
 
 
 def wire_loads(cell, path, design=DESIGN):
     nets, names = schematic(cell, design)
-    loads, wired = extracted_loads(path)
+    loads, wired = extracted_loads(path, cell)
     kept = defaultdict(float)
     for (first, second), value in loads.items():
         known = [net for net in (first, second) if net in nets]
@@ -113,17 +99,14 @@ def wire_loads(cell, path, design=DESIGN):
             if name in names:
                 raise WireError(f"{cell}: {name} is already a device of the schematic")
             names.add(name)
-            lines.append(f"{name:<10} {nets[first]:<5} {nets[second]:<5} cparasitic  c={kept[(first, second)] * 1e15:.1f}f")
+            lines.append(f"{name:<10} {first:<5} {second:<5} cparasitic  c={kept[(first, second)] * 1e15:.1f}f")
         lines.append("")
     return lines
 
 
 def extract(extracted, out, design=DESIGN):
     out.mkdir(parents=True, exist_ok=True)
-    paths = sorted(extracted.glob("*.spice"))
-    if not paths:
-        raise WireError(f"{extracted}: no extracted netlist")
-    for path in paths:
+    for path in netlists(extracted, "extracted netlist"):
         cell = path.stem
         body = "\n".join(wire_loads(cell, path, design)).rstrip()
         rule = "* " + "=" * 78
@@ -140,16 +123,13 @@ def extract(extracted, out, design=DESIGN):
 # ------------------------------------------------------------------------------
 def splice(wires, out, design=DESIGN):
     out.mkdir(parents=True, exist_ok=True)
-    paths = sorted(wires.glob("*.spice"))
-    if not paths:
-        raise WireError(f"{wires}: no wire loads")
-    for path in paths:
+    for path in netlists(wires, "wire loads"):
         cell = path.stem
         nets, names = schematic(cell, design)
-        loads = logical_lines(path.read_text())
+        loads = netlist.logical_lines(path.read_text())
         for line in loads:
             words = line.split()
-            unknown = [node for node in nodes_of(words) if node.upper() not in nets]
+            unknown = [node.upper() for node in netlist.split_instance(words)[1] if node.upper() not in nets]
             if unknown:
                 raise WireError(f"{path}: {words[0]} names nets {', '.join(unknown)} that the schematic lacks")
             if words[0].upper() in names:
@@ -171,7 +151,7 @@ def main(argv):
         return 2
     try:
         commands[argv[0]](Path(argv[1]), Path(argv[2]))
-    except (WireError, OSError, ValueError) as error:
+    except (WireError, netlist.NetlistError, OSError, ValueError) as error:
         print(f"wire_loads: {error}", file=sys.stderr)
         return 1
     return 0

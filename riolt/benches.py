@@ -187,12 +187,13 @@ def band_edges(setting):
 # time. Each code then reads within 0.15 % of its slower count. The lock run
 # leaves 10 ns to lock after the input and then the final 40 input periods.
 COUNT_STEP = 1.5e-9
-LOCKTIME_STOP = LOCK_ON + 10e-9 + tones.FINAL_PERIODS / 8e9
+LOCKTIME_F_IN = TARGET_GHZ * 1e9 / 3
+LOCKTIME_STOP = LOCK_ON + 10e-9 + tones.FINAL_PERIODS / LOCKTIME_F_IN
 
 
 def sample_lock(setting):
     code = nearest_codes(stepped_free_running(setting, "sample", step=COUNT_STEP))[0]
-    f_in = TARGET_GHZ * 1e9 / 3
+    f_in = LOCKTIME_F_IN
     run = Run(f"sample_lock_{code}", params(code, f_in=f_in), LOCKTIME_STOP, measure.OUTPUTS + [measure.SUPPLY])
     result = measure.output(command.simulate(setting, run), f_in, LOCK_ON, setting.vdd)
     figure("code", int(code, 2))

@@ -57,7 +57,7 @@ def parse(texts):
     return circuits
 
 
-def _split_instance(words):
+def split_instance(words):
     tokens = [word for word in words[1:]]
     first_param = next((i for i, word in enumerate(tokens) if "=" in word), len(tokens))
     positional = tokens[:first_param]
@@ -85,7 +85,7 @@ def devices(circuits, top, prefix, nets, leaves):
     def walk(name, path, mapping):
         circuit = circuits[name]
         for words in circuit.instances:
-            instance, nodes, model, params = _split_instance(words)
+            instance, nodes, model, params = split_instance(words)
             here = f"{path}.{instance}" if path else instance
             names = [mapping.get(node, node if node == "0" else f"{path}.{node}" if path else node) for node in nodes]
             if model in leaves:

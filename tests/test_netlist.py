@@ -45,7 +45,7 @@ def instances(model):
     for path in DESIGN:
         for circuit in netlist.read_files([path]).values():
             for words in circuit.instances:
-                name, nodes, used, params = netlist._split_instance(words)
+                name, nodes, used, params = netlist.split_instance(words)
                 if used == model:
                     yield path.name, name, params
 
