@@ -8,6 +8,12 @@ MODEL     := build/model/riolt_ilft.osdi
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
+# No more simulators at once than cores. A command bench of POOLED runs up to
+# RIOLT_JOBS simulators of its own, so signoff run takes fewer jobs there.
+CORES     := $(shell nproc)
+export RIOLT_JOBS := $(shell n=$(CORES); echo $$(( n < 4 ? n : 4 )))
+POOLED    := signoff/riolt.toml
+
 .PHONY: all venv layout wires schematic model lock24 unit centroid signoff check crossings lockpower rccheck plots cputable clean
 
 all: venv
@@ -69,8 +75,10 @@ signoff: venv layout wires schematic model
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  jobs=$(CORES); \
+	  case " $(POOLED) " in *" $$config "*) jobs=$$(( $(CORES) / $(RIOLT_JOBS) ));; esac; \
+	  echo "signoff run -j $$jobs $$config"; \
+	  signoff run -j $$jobs $$config || exit 1; \
 	done
 
 check: unit signoff

@@ -232,7 +232,7 @@ def lock_ranges(locked_for, centre, tag):
     locked_for(en) gives the locked(name, f_in) of one EN state. Returns
     {en: (low, high, width_pct)}, in input frequency."""
     chains = [(1, +1), (1, -1), (0, +1), (0, -1)]
-    with ThreadPoolExecutor(max_workers=len(chains)) as pool:
+    with ThreadPoolExecutor(max_workers=min(len(chains), command.pool_size())) as pool:
         edges = list(pool.map(
             lambda chain: edge(locked_for(chain[0]), centre, chain[1],
                                f"{tag}_en{chain[0]}_{'high' if chain[1] > 0 else 'low'}"),

@@ -103,8 +103,12 @@ def simulate(setting, run):
     return raw
 
 
+def pool_size():
+    """Simulators that one command bench runs at once."""
+    return max(1, int(os.environ.get("RIOLT_JOBS", "4")))
+
+
 def simulate_all(setting, runs, jobs=None):
     """Run decks side by side, one ngspice thread each."""
-    jobs = jobs or int(os.environ.get("RIOLT_JOBS", "4"))
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+    with ThreadPoolExecutor(max_workers=jobs or pool_size()) as pool:
         return list(pool.map(lambda run: simulate(setting, run), runs))

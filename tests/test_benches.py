@@ -84,3 +84,13 @@ def test_lock_ranges_give_each_en_state_its_own_edges():
         assert width == pytest.approx((found_high - found_low) / ((found_high + found_low) / 2) * 100)
     assert ranges[1][2] > 10 * ranges[0][2]
     assert {"range_en1_high_0", "range_en1_low_0", "range_en0_high_0", "range_en0_low_0"} <= set(names)
+
+
+def test_one_simulator_at_a_time_finds_the_same_edges(monkeypatch):
+    monkeypatch.setenv("RIOLT_JOBS", "1")
+    assert benches.command.pool_size() == 1
+
+    def locked_for(en):
+        return window(0.95, 1.03, []) if en else window(0.995, 1.002, [])
+    assert benches.lock_ranges(locked_for, CENTRE, "range")[1][2] == pytest.approx(
+        (1.03 - 0.95) / ((1.03 + 0.95) / 2) * 100, abs=0.5)

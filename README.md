@@ -392,6 +392,14 @@ ngspice decks; most of the model bench's runs are of the model itself. The
 band bench tries a second code only where a point does not lock, which it
 did not need in the CI run.
 
+No more simulators run at once than the machine has cores. The band,
+stress, lockrange and model benches each run up to RIOLT_JOBS simulators of
+their own (4, or the number of cores where it is fewer), so `make check`
+gives `signoff run signoff/riolt.toml` only cores / RIOLT_JOBS jobs (2 on
+8 cores), and the other two configurations, whose benches run one simulator
+each, a job a core. The CI runs named below, up to that of commit ddd4163,
+gave signoff its default jobs and ran more simulators than cores.
+
 | Bench | Where in CI | ngspice runs in CI | CPU a run (s) | Estimated CPU in CI (min) |
 |---|---|---|---|---|
 | lock24 | tt | 1 | 41.6 | 0.7 |
