@@ -642,7 +642,7 @@ The ten samples run at the typical corner and at the slow corner, 1.14 V,
 as the host does (bench sample_lock, rows schematic_lock_time and
 schematic_lock_time_slow). The next table comes from ``signoff sim
 signoff/riolt_schematic.toml sample_lock`` on commit b0a434f, and the CI run
-of commit ddd4163 gave the same figures.
+of commits ddd4163 and 6e528a1 gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -1057,7 +1057,9 @@ it is only a note.
        while an earlier run of the same circuit took 114.8 and the CPU
        table estimated 118.3. The cause of the spread is not found. With
        the runs on schematic transistors added since, the table estimates
-       145.5, and the CI run of commit ddd4163 took 150.8.
+       145.5. The CI run of commit ddd4163 took 150.8, and that of
+       commit 6e528a1, the first with no more simulators than cores,
+       125.0.
      - cpu_budget
    * - Model of the buffer
      - The model's output is the tank voltage. The buffer's gain and its

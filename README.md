@@ -109,7 +109,7 @@ loads come from Magic's capacitance extraction of the block (`make wires`,
 layout/wire_loads.py), are committed in design/wires, and a rebuilt check of
 the same configuration holds them to the present layout. The figures below
 come from `signoff sim signoff/riolt_schematic.toml sample_lock` on commit
-b0a434f, and the CI run of commit ddd4163 gave the same.
+b0a434f, and the CI runs of commits ddd4163 and 6e528a1 gave the same.
 
 | Row | Limit | Worst | Margin | Where | Status |
 |---|---|---|---|---|---|
@@ -398,7 +398,9 @@ their own (4, or the number of cores where it is fewer), so `make check`
 gives `signoff run signoff/riolt.toml` only cores / RIOLT_JOBS jobs (2 on
 8 cores), and the other two configurations, whose benches run one simulator
 each, a job a core. The CI runs named below, up to that of commit ddd4163,
-gave signoff its default jobs and ran more simulators than cores.
+gave signoff its default jobs and ran more simulators than cores. In the
+CI run of commit 6e528a1 a count of the ngspice processes every 10 s never
+found more than 8.
 
 | Bench | Where in CI | ngspice runs in CI | CPU a run (s) | Estimated CPU in CI (min) |
 |---|---|---|---|---|
@@ -445,7 +447,12 @@ estimates 145.5 CPU minutes. The CI run of commit ddd4163 (`.ci/run` on a clean
 clone with an empty HOME, 2026-12-22), in which all three configurations
 ended SIGNOFF PASS, took 21.1 minutes on 8 cores and 150.8 CPU minutes
 (149.7 user, 1.1 system) on an otherwise idle machine, 0.8 minutes over the
-budget. The per-run figures
+budget. The CI run of commit 6e528a1 (`.ci/run` on a clean
+clone with an empty HOME, 2026-12-22), the first with no more simulators
+than cores and with the same figures, took 27.3 minutes on 8 cores and
+125.0 CPU minutes (124.1 user, 1.0 system) on an otherwise idle machine,
+with all three configurations at SIGNOFF PASS. One run does not show that
+the earlier spread is gone, so cpu_budget stays on the pending list. The per-run figures
 include the extraction of the drawn blocks that each `signoff sim` makes, so
 the estimate of a bench with few runs is high. The design benches osc_free,
 tank_noise, the crossings, `make lockpower` and `make rccheck` are not run by
